@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# record.py    Sizing record: the one input of every generator
+# ------------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+# required keys of each section, with their types
+FIELDS = {
+    "cell":          str,
+    "kit":           str,
+    "spec":          str,
+    "generator":     str,
+    "array":         dict,
+    "resistor_unit": dict,
+    "r1":            dict,
+    "r2":            dict,
+    "bias":          dict,
+    "vbe_fit":       dict,
+    "equations":     dict,
+}
+ARRAY_FIELDS    = {"n": int, "k": int, "q1_units": int, "q2_units": int}
+UNIT_FIELDS     = {"w_um": float, "l_um": float, "r_ohm": float}
+STRING_FIELDS   = {"units": int, "r_ohm": float}
+
+
+class RecordError(Exception):
+    """A sizing record that is missing, garbled or incomplete."""
+
+
+def _check(table, fields, where):
+    for key, kind in fields.items():
+        if key not in table:
+            raise RecordError(f"{where}: missing '{key}'")
+        value = table[key]
+        if kind is float:
+            ok = isinstance(value, (int, float)) and not isinstance(value, bool)
+        else:
+            ok = isinstance(value, kind) and not isinstance(value, bool)
+        if not ok:
+            raise RecordError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
+
+
+def validate(record, where="sizing record"):
+    if not isinstance(record, dict):
+        raise RecordError(f"{where}: not a JSON object")
+    _check(record, FIELDS, where)
+    _check(record["array"], ARRAY_FIELDS, f"{where}: array")
+    _check(record["resistor_unit"], UNIT_FIELDS, f"{where}: resistor_unit")
+    _check(record["r1"], STRING_FIELDS, f"{where}: r1")
+    _check(record["r2"], STRING_FIELDS, f"{where}: r2")
+    array = record["array"]
+    if array["q2_units"] != array["n"] * array["k"] or array["q1_units"] != array["k"]:
+        raise RecordError(f"{where}: array counts do not follow N and K")
+    if record["r1"]["units"] < 1 or record["r2"]["units"] < 1:
+        raise RecordError(f"{where}: a string needs at least one unit")
+    return record
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot be read ({error.strerror})") from None
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: garbled JSON ({error})") from None
+    return validate(record, str(path))
+
+
+def save(record, path):
+    validate(record)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=2, sort_keys=False) + "\n")
+    return path
