@@ -1,0 +1,69 @@
+# radtripsizer
+
+radtripsizer turns a trip specification into a sized, laid-out and signed-off
+bandgap-comparator under-voltage lockout on IHP SG13G2. It characterises the
+kit's npn13G2 in ngspice, sizes the core from the fit, and writes the netlist
+and the layout from one sizing record. The first block is `uvlo`, a 3.3 V
+brown-out monitor with a rising trip of 2.90 V.
+
+## 1 Set-up
+
+Two commands do all set-up on a fresh machine. Each makes the Python
+environment in `.venv` (numpy, scipy, sympy, spicelib, gdstk, klayout, pytest)
+before it runs.
+
+| Command     | What it does                                                                      |
+|-------------|-----------------------------------------------------------------------------------|
+| `make uvlo` | Runs the tool on the default specification `specs/uvlo.toml` and installs the generated record and netlist in `cells/` |
+| `make test` | Builds every netlist and layout from source into `build/` and passes the tests     |
+
+`make signoff` runs `signoff run signoff/uvlo.toml` and prints its wall time.
+`.ci/run` installs the system packages it needs, calls `make test`, runs the
+sign-off whole and prints `signoff/pending`.
+
+## 2 Tools
+
+The project needs these tools on the machine. They are not installed by the
+project.
+
+| Tool          | Use                                                                   |
+|---------------|-----------------------------------------------------------------------|
+| IHP SG13G2    | The process kit, found as `$PDK_ROOT/ihp-sg13g2`                      |
+| ngspice 45    | Characterisation, run in batch with the kit's `.spiceinit`, one thread |
+| KLayout 0.30  | Device cells from the kit's SG13_dev PCells (`klayout -zz -r`)         |
+| Magic, Netgen | Extraction and LVS, run by `signoff`                                  |
+| `signoff`     | The project's sign-off: DRC, LVS, extraction, the specification table and the faults |
+
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item is listed in `signoff/pending` with its
+reason, and nothing is released while that list holds a row.
+
+## 3 Command line
+
+The tool reads a specification and writes into a build folder (`--build`,
+default `build`).
+
+| Command                            | Output                                             |
+|------------------------------------|----------------------------------------------------|
+| `radtripsizer check SPEC`          | Reads and checks the specification                  |
+| `radtripsizer size SPEC`           | `build/cells/uvlo_core.sizing.json`                 |
+| `radtripsizer netlist SPEC`        | `build/cells/uvlo_core.spice` from the record       |
+| `radtripsizer layout SPEC`         | `build/gds/uvlo_core.gds` from the record           |
+| `radtripsizer all SPEC`            | All of the above                                    |
+
+A bad specification (garbled TOML, an unknown key, a trip outside the supply
+range, a kit other than ihp-sg13g2) stops the tool with a one-line error that
+names the field, before anything in the build folder is touched. Run it as
+`PYTHONPATH=src .venv/bin/python -m radtripsizer` or, after `make uvlo`, as
+`.venv/bin/radtripsizer`.
+
+## 4 Files
+
+| Path               | Contents                                                            |
+|--------------------|---------------------------------------------------------------------|
+| `specs/`           | Trip specifications                                                  |
+| `src/radtripsizer` | The tool                                                             |
+| `cells/`           | Generated sizing records and netlists, committed with their generator |
+| `signoff/`         | Sign-off configuration, the locked specification table and the pending list |
+| `tests/`           | pytest cases (`tests/cases/`), fixtures and planted faults (`tests/faults/`) |
+| `build/`           | Everything built: GDS, run folders, sign-off logs (never committed)  |
