@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from radtripsizer import spec as speclib
+from radtripsizer.kit import KitError
 from radtripsizer.record import RecordError
 
 CELL = "uvlo_core"
@@ -80,6 +81,11 @@ def main(argv=None):
               f"kit {spec.kit})")
         return 0
 
+    from radtripsizer.layout import LayoutError
+    from radtripsizer.ngspice import SimulationError
+    from radtripsizer.sizing import SizingError
+    from radtripsizer.vbe import FitError
+
     paths = _paths(args.build)
     try:
         if args.step in ("size", "all"):
@@ -88,7 +94,8 @@ def main(argv=None):
             _netlist(paths)
         if args.step in ("layout", "all"):
             _layout(paths)
-    except RecordError as error:
+    except (RecordError, KitError, SizingError, SimulationError, FitError,
+            LayoutError) as error:
         print(f"radtripsizer: error: {error}", file=sys.stderr)
-        return 2
+        return 1
     return 0

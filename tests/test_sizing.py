@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------------------
+# test_sizing.py    Sizing of uvlo_core and the checks it makes
+# ------------------------------------------------------------------------------
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from radtripsizer import equations, record, sizing, spec, tech
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = spec.load(ROOT / "specs" / "uvlo.toml")
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    return sizing.size(SPEC, tmp_path_factory.mktemp("runs"))
+
+
+# ------------------------------------------------------------------------------
+# rhigh unit
+# ------------------------------------------------------------------------------
+
+def test_unit_hand_calculation():
+    """1360 ohm/sq over 12.84 um by (2.0 - 0.08) um, plus two heads of 80 ohm um / 2 um."""
+    assert sizing.unit_resistance_hand(2.0, 12.84) == pytest.approx(9175.0, abs=0.1)
+
+
+@pytest.mark.parametrize("w_um, l_um", [(2.0, 12.84), (3.0, 25.0)])
+def test_unit_resistance_against_hand(tmp_path, w_um, l_um):
+    simulated = sizing.unit_resistance(w_um, l_um, tmp_path)
+    assert simulated == pytest.approx(sizing.unit_resistance_hand(w_um, l_um), rel=0.02)
+
+
+def test_unit_length_on_grid():
+    length = sizing.unit_length_hand(2.0, 9175.0)
+    assert length == pytest.approx(12.84, abs=0.005)
+    assert round(length / tech.GRID, 6) == round(length / tech.GRID)
+
+
+# ------------------------------------------------------------------------------
+# String choice
+# ------------------------------------------------------------------------------
+
+def test_tilt_by_hand():
+    """A ratio 0.01 high doubles to a G error of 0.02 over a 10 mV DVBE swing."""
+    assert sizing.tilt_vdd_mv(5.01, 5.0, 0.010, 2.8) == pytest.approx(0.02 * 10 * 2.8, rel=1e-9)
+
+
+def test_choose_strings_takes_fewest_units():
+    assert sizing.choose_strings(5.25, 73400.0, 2.0, 0.0236, 2.83) == (4, 21)
+
+
+def test_choose_strings_passes_over_a_costly_ratio():
+    # 4 units give 21/4, 0.05 off (6.7 mV at VDD); 5 units give 26/5, exact
+    assert sizing.choose_strings(5.2, 73400.0, 2.0, 0.0236, 2.83) == (5, 26)
+
+
+def test_choose_strings_fails_past_limit(monkeypatch):
+    monkeypatch.setattr(sizing, "QUANTISATION_LIMIT_MV", 0.0)
+    with pytest.raises(sizing.SizingError, match="mV of drift at VDD"):
+        sizing.choose_strings(math.pi, 73400.0, 2.0, 0.0236, 2.83)
+
+
+def test_choose_strings_fails_without_a_unit_length():
+    with pytest.raises(sizing.SizingError, match="gives a unit"):
+        sizing.choose_strings(5.2, 1.0e7, 2.0, 0.0236, 2.83)
+
+
+# ------------------------------------------------------------------------------
+# Checks against ngspice
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error_mv, passes", [(1.99, True), (-1.99, True), (2.01, False), (-2.01, False)])
+def test_vinref_tolerance(error_mv, passes):
+    if passes:
+        assert sizing.check_vinref(1.0232, 1.0232 + error_mv * 1e-3) == pytest.approx(error_mv)
+    else:
+        with pytest.raises(sizing.SizingError, match="tolerance 2.0 mV"):
+            sizing.check_vinref(1.0232, 1.0232 + error_mv * 1e-3)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_current_limit(ratio, passes):
+    if passes:
+        sizing.check_current(5.0e-7, 5.0e-7 * ratio)
+    else:
+        with pytest.raises(sizing.SizingError, match="limit 1 %"):
+            sizing.check_current(5.0e-7, 5.0e-7 * ratio)
+
+
+def test_vinref_check_refuses_nan():
+    with pytest.raises(sizing.SizingError):
+        sizing.check_vinref(1.0232, float("nan"))
+
+
+# ------------------------------------------------------------------------------
+# Sized core
+# ------------------------------------------------------------------------------
+
+def test_record_is_valid(sized):
+    record.validate(sized)
+    assert sized["cell"] == "uvlo_core" and sized["kit"] == "ihp-sg13g2"
+    assert sized["spec"] == SPEC.path
+    assert sized["generator"].startswith("radtripsizer size")
+    array = sized["array"]
+    assert (array["n"], array["k"], array["q1_units"], array["q2_units"]) == (4, 1, 1, 4)
+    assert array["tile"] == "3x3"
+
+
+def test_record_is_deterministic(sized, tmp_path):
+    again = sizing.size(SPEC, tmp_path)
+    assert json.dumps(again, indent=2) == json.dumps(sized, indent=2)
+
+
+def test_unit_and_strings(sized):
+    unit = sized["resistor_unit"]
+    assert unit["w_um"] >= 2.0
+    assert round(unit["l_um"] / tech.GRID, 6) == round(unit["l_um"] / tech.GRID)
+    assert unit["r_ohm"] == pytest.approx(sizing.unit_resistance_hand(unit["w_um"], unit["l_um"]),
+                                          rel=0.02)
+    assert sized["r1"]["r_ohm"] == pytest.approx(sized["r1"]["units"] * unit["r_ohm"], rel=1e-6)
+    assert sized["r2"]["r_ohm"] == pytest.approx(sized["r2"]["units"] * unit["r_ohm"], rel=1e-6)
+
+
+def test_bias_current_at_27c(sized):
+    bias = sized["bias"]
+    assert bias["current_27c_a"] == pytest.approx(SPEC.current_a, rel=0.005)
+    assert bias["current_ngspice_a"] == pytest.approx(bias["current_27c_a"], rel=0.01)
+
+
+def test_ratio_and_its_cost(sized):
+    found = sized["equations"]
+    ratio = sized["r2"]["units"] / sized["r1"]["units"]
+    assert found["r2_over_r1"] == pytest.approx(ratio, abs=1e-6)
+    assert found["g"] == pytest.approx(2 * ratio, abs=1e-6)
+    quantisation = found["quantisation"]
+    assert quantisation["tilt_vdd_mv"] <= sizing.QUANTISATION_LIMIT_MV
+
+    # the cost by hand: 2 dR times the DVBE swing times the divider gain
+    fit = sized["vbe_fit"]
+    swing = equations.dvbe(fit, 4, 125.0) - equations.dvbe(fit, 4, -40.0)
+    by_hand = 2 * abs(ratio - found["r2_over_r1_target"]) * swing * found["divider_gain"] * 1e3
+    assert quantisation["tilt_vdd_mv"] == pytest.approx(by_hand, abs=2e-3)
+
+
+def test_vinref_against_balance_run(sized):
+    found = sized["equations"]
+    check = found["vinref_ngspice"]
+    assert abs(check["vinref_v"] - found["vinref_v"]) * 1e3 <= sizing.VINREF_TOLERANCE_MV
+    assert found["divider_gain"] == pytest.approx(SPEC.trip_rise_v / found["vinref_v"], rel=1e-5)
+
+
+def test_balance_run_catches_half_the_ptat_term(sized, tmp_path):
+    """R2 halved halves G, which the balance run must show far past the tolerance."""
+    unit, found = sized["resistor_unit"], sized["equations"]
+    n1, n2 = sized["r1"]["units"], sized["r2"]["units"]
+    halved = sizing.balance(SPEC, n1, n2 // 2, unit["w_um"], unit["l_um"], found["vinref_v"], tmp_path)
+    with pytest.raises(sizing.SizingError, match="misses the predicted"):
+        sizing.check_vinref(found["vinref_v"], halved["vinref_v"])
+    assert found["vinref_v"] - halved["vinref_v"] > 0.15
+
+
+def test_summary_names_the_sizes(sized):
+    text = sizing.summary(sized)
+    assert text.splitlines()[0] == "uvlo_core sizing"
+    assert f"{sized['r1']['units']} units" in text and f"{sized['r2']['units']} units" in text
+    assert "VINREF 27 C" in text
+
+
+def test_size_failure_is_a_sizing_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sizing.SizingError, match="not under PDK_ROOT"):
+        sizing.size(SPEC, tmp_path)
