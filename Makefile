@@ -8,9 +8,8 @@ PYTHON  ?= python3
 VENV    ?= .venv
 PY      := $(VENV)/bin/python
 TOOL    := PYTHONPATH=src $(PY) -m radtripsizer
-CELLS   := uvlo_core
 
-export PDK     := ihp-sg13g2
+export PDK             := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 .PHONY: uvlo cells gds test signoff venv clean
@@ -19,14 +18,21 @@ export OMP_NUM_THREADS := 1
 # Main job: characterise, size, write the netlist and the layout
 # ------------------------------------------------------------------------------
 
+RECORD  := $(BUILD)/cells/uvlo_core.sizing.json
+SIZING  := $(wildcard src/radtripsizer/*.py src/radtripsizer/decks/*.sp)
+
 uvlo: venv
 	$(TOOL) all $(SPEC) --build $(BUILD)
-	cp $(BUILD)/cells/uvlo_core.sizing.json $(BUILD)/cells/uvlo_core.spice cells/
+	cp $(RECORD) $(BUILD)/cells/uvlo_core.spice cells/
 
-cells: venv
+# the record is the one input of the netlist and the layout
+$(RECORD): $(SPEC) $(SIZING) | venv
+	$(TOOL) size $(SPEC) --build $(BUILD)
+
+cells: $(RECORD)
 	$(TOOL) netlist $(SPEC) --build $(BUILD)
 
-gds: venv
+gds: $(RECORD)
 	$(TOOL) layout $(SPEC) --build $(BUILD)
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,628 @@
+# ------------------------------------------------------------------------------
+# layout.py    Layout of uvlo_core from the sizing record
+# ------------------------------------------------------------------------------
+import datetime
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+from radtripsizer import kit, tech
+from radtripsizer.record import RecordError, validate
+
+CELL      = "uvlo_core"
+NPN_CELL  = "npn13G2"
+RES_CELL  = "rhigh"
+PCELLS    = Path(__file__).parent / "klayout" / "pcells.py"
+TIMESTAMP = datetime.datetime(2000, 1, 1)        # fixed, so equal records give equal files
+
+# tile patterns, rows listed from the bottom: C is Q1, Q is Q2, d a dummy
+TILES = {
+    4: ("dQd",
+        "QCQ",
+        "dQd"),
+    8: ("QQQ",
+        "QCQ",
+        "QQQ"),
+}
+ROLES = {"C": "q1", "Q": "q2", "d": "dummy"}
+
+# side columns of the resistor block, from the units outward: series links
+# between rows, then the string ends
+COLUMNS = {"left": ("r1", "r2", "E2", "E"), "right": ("r1", "r2", "E")}
+
+class LayoutError(Exception):
+    """The PCells could not be drawn, or were not what the generator expects."""
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+def array_plan(record):
+    """Role of every npn13G2 unit: K tiles of the N pattern in a square, and a dummy ring."""
+    n = record["array"]["n"]
+    k = record["array"]["k"]
+    if n not in TILES:
+        raise RecordError(f"array: no tile pattern for N = {n} (4 or 8)")
+    side = math.isqrt(k) if k > 0 else 0
+    if side < 1 or side * side != k:
+        raise RecordError(f"array: K = {k} is not a square number of tiles")
+
+    units = 3 * side + 2
+    roles = {}
+    for col in range(units):
+        for row in range(units):
+            inner_col, inner_row = col - 1, row - 1
+            if 0 <= inner_col < 3 * side and 0 <= inner_row < 3 * side:
+                roles[col, row] = ROLES[TILES[n][inner_row % 3][inner_col % 3]]
+            else:
+                roles[col, row] = "dummy"
+
+    counts = {role: sum(1 for value in roles.values() if value == role) for role in ROLES.values()}
+    if counts["q1"] != record["array"]["q1_units"] or counts["q2"] != record["array"]["q2_units"]:
+        raise RecordError("array: unit counts do not follow the tile pattern")
+    return {"units": units, "roles": roles, "counts": counts}
+
+
+def _split(total, parts):
+    return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
+
+
+def _interleave(first, second):
+    """Slots of a row with `first` units of R1 spread evenly among `second` of R2."""
+    slots = first + second
+    chosen = {math.floor((index + 0.5) * slots / first) for index in range(first)}
+    return ["r1" if slot in chosen else "r2" for slot in range(slots)]
+
+
+def _array_extent(units):
+    width = units * tech.NPN_OUTLINE[0] + 2 * (tech.GUARD_GAP + tech.TIE_WIDTH)
+    height = units * tech.NPN_OUTLINE[1] + 2 * (tech.GUARD_GAP + tech.TIE_WIDTH)
+    return width, height
+
+
+def _resistor_extent(record, row_units, rows):
+    pitch = record["resistor_unit"]["w_um"] + tech.RES_GAP
+    columns = (len(COLUMNS["left"]) + len(COLUMNS["right"]) - 2) * tech.RES_COLUMN_PITCH
+    margin = tech.RES_SIDE + tech.WIRE + tech.RES_RING_GAP + tech.TIE_WIDTH
+    width = (row_units + 2) * pitch + 2 * margin + columns
+    height = rows * _row_pitch(record) + 2 * (tech.RES_RING_GAP + tech.TIE_WIDTH)
+    return width, height
+
+
+def _row_pitch(record):
+    return tech.snap(record["resistor_unit"]["l_um"] + 2 * (tech.RES_TRACK_2 + tech.WIRE / 2)
+                     + tech.RES_ROW_GAP)
+
+
+def resistor_plan(record):
+    """Rows of rhigh units, top row first: a dummy at each end, R1 and R2 interleaved."""
+    r1 = record["r1"]["units"]
+    r2 = record["r2"]["units"]
+    units = array_plan(record)["units"]
+    array_width, array_height = _array_extent(units)
+
+    # every row holds both strings, so a string never skips a row
+    best = None
+    for rows in range(1, min(r1, r2) + 1):
+        row_units = max(a + b for a, b in zip(_split(r1, rows), _split(r2, rows)))
+        width, height = _resistor_extent(record, row_units, rows)
+        area = max(width, array_width + 5 * tech.SPINE_PITCH) * (array_height + height)
+        if best is None or area < best[0] - 1e-6:
+            best = (area, rows)
+
+    rows = best[1]
+    plan = []
+    for first, second in zip(_split(r1, rows), _split(r2, rows)):
+        plan.append(["dummy"] + _interleave(first, second) + ["dummy"])
+    return plan
+
+
+# ------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------
+
+def _um(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def draw_pcells(record, work_dir):
+    """Draw each distinct PCell once with KLayout; returns the GDS path."""
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    output = work_dir / "pcells.gds"
+    if output.exists():
+        output.unlink()
+
+    unit = record["resistor_unit"]
+    job = {
+        "library": tech.PCELL_LIBRARY,
+        "output":  str(output.resolve()),
+        "cells": [
+            {"name": NPN_CELL, "pcell": tech.NPN_PCELL, "params": {"Nx": "1"}},
+            {"name": RES_CELL, "pcell": tech.RES_PCELL,
+             "params": {"w": _um(unit["w_um"]), "l": _um(unit["l_um"]), "b": "0"}},
+        ],
+    }
+    job_path = work_dir / "pcells.json"
+    job_path.write_text(json.dumps(job, indent=2) + "\n")
+
+    env = kit.environment()
+    env["KLAYOUT_PATH"] = str(kit.klayout_path())
+    command = ["klayout", "-zz", "-r", str(PCELLS), "-rd", f"job={job_path.resolve()}"]
+    try:
+        run = subprocess.run(command, cwd=work_dir, env=env, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LayoutError("klayout is not on PATH") from None
+    (work_dir / "pcells.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not output.exists():
+        raise LayoutError(f"klayout could not draw the PCells (exit {run.returncode}); "
+                          f"see {work_dir / 'pcells.log'}")
+    return output
+
+
+def _box(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4))
+
+
+def _shapes(cell, layer):
+    return [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+def _holding(cell, layer, point):
+    for polygon in _shapes(cell, layer):
+        if gdstk.inside([point], [polygon])[0]:
+            return _box(polygon)
+    raise LayoutError(f"{cell.name}: no shape on {layer} under {point}")
+
+
+def npn_geometry(cell):
+    """Outline, terminals and substrate ring of the npn13G2 unit, as its PCell drew them."""
+    outline = _box(cell)
+    width, height = outline[2] - outline[0], outline[3] - outline[1]
+    if abs(width - tech.NPN_OUTLINE[0]) > 1e-3 or abs(height - tech.NPN_OUTLINE[1]) > 1e-3:
+        raise LayoutError(f"{cell.name}: outline {width:.3f} x {height:.3f} um, "
+                          f"not {tech.NPN_OUTLINE[0]} x {tech.NPN_OUTLINE[1]}")
+    labels = {label.text: label.origin for label in cell.labels
+              if (label.layer, label.texttype) == tech.TEXT}
+    for name in ("C", "B", "E"):
+        if name not in labels:
+            raise LayoutError(f"{cell.name}: no terminal label {name}")
+
+    # the substrate ring is the largest Activ shape; its hole is what the outer box loses
+    ring = max(_shapes(cell, tech.ACTIV), key=lambda p: p.area())
+    outer = _box(ring)
+    rect = gdstk.rectangle(outer[:2], outer[2:])
+    holes = [_box(p) for p in gdstk.boolean(rect, ring, "not")]
+    holes = [h for h in holes if h[0] > outer[0] and h[2] < outer[2]]
+    if len(holes) != 1:
+        raise LayoutError(f"{cell.name}: substrate ring is not one closed loop")
+
+    return {
+        "outline":    outline,
+        "collector":  _holding(cell, tech.METAL1, labels["C"]),
+        "base":       _holding(cell, tech.METAL1, labels["B"]),
+        "emitter_m1": _holding(cell, tech.METAL1, labels["E"]),
+        "emitter":    _holding(cell, tech.METAL2, labels["E"]),
+        "ring_outer": outer,
+        "ring_inner": holes[0],
+    }
+
+
+def res_geometry(cell, record):
+    """Body and contact heads of the rhigh unit."""
+    bodies = _shapes(cell, tech.POLYRES)
+    if len(bodies) != 1:
+        raise LayoutError(f"{cell.name}: expected one resistor body, found {len(bodies)}")
+    body = _box(bodies[0])
+    unit = record["resistor_unit"]
+    if abs(body[2] - body[0] - unit["w_um"]) > 1e-3 or abs(body[3] - body[1] - unit["l_um"]) > 1e-3:
+        raise LayoutError(f"{cell.name}: body {body} is not {unit['w_um']} x {unit['l_um']} um")
+    heads = sorted((_box(p) for p in _shapes(cell, tech.METAL1)), key=lambda b: b[1])
+    if len(heads) != 2:
+        raise LayoutError(f"{cell.name}: expected two contact heads, found {len(heads)}")
+    return {"outline": _box(cell), "body": body, "bottom": heads[0], "top": heads[1]}
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+class Canvas:
+    """Shapes of the top cell, snapped to the grid."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((tech.snap(x0), tech.snap(x1)))
+        y0, y1 = sorted((tech.snap(y0), tech.snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        x, y = tech.snap(x), tech.snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def ring(self, layer, outer, inner):
+        outer_rect = gdstk.rectangle(*_snapped(outer))
+        inner_rect = gdstk.rectangle(*_snapped(inner))
+        for polygon in gdstk.boolean(outer_rect, inner_rect, "not",
+                                     layer=layer[0], datatype=layer[1]):
+            self.cell.add(polygon)
+
+    def hline(self, layer, x0, x1, y, width):
+        self.rect(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2,
+                  y + width / 2)
+
+    def vline(self, layer, x, y0, y1, width):
+        self.rect(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2,
+                  max(y0, y1) + width / 2)
+
+    def stack(self, x, y, low, high):
+        """Vias from METALS[low] up to METALS[high], with a pad on every metal."""
+        for level in range(low, high + 1):
+            self.square(tech.METALS[level], x, y, tech.PAD)
+        for level in range(low, high):
+            self.square(tech.VIAS[level], x, y, tech.VIA_SIZE)
+
+    def label(self, text, metal, x, y, half):
+        layer, _ = metal
+        self.rect((layer, tech.PIN_DATATYPE), x - half, y - half, x + half, y + half)
+        self.cell.add(gdstk.Label(text, (tech.snap(x), tech.snap(y)), layer=layer,
+                                  texttype=tech.TEXT_DATATYPE))
+
+
+def _snapped(box):
+    return (tech.snap(box[0]), tech.snap(box[1])), (tech.snap(box[2]), tech.snap(box[3]))
+
+
+def _grow(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def _contact_loop(canvas, box):
+    """One closed row of contacts along the centre line `box` of a ring."""
+    x0, y0, x1, y1 = box
+    corners = [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]
+    for (ax, ay), (bx, by) in zip(corners, corners[1:]):
+        last = (bx, by) == (x0, y0)
+        length = math.hypot(bx - ax, by - ay)
+        steps = max(1, math.floor(length / tech.TIE_CONT_PITCH + 1e-9))
+        stop = steps - 1 if last else steps
+        for step in range(1, stop + 1):
+            canvas.square(tech.CONT, ax + (bx - ax) * step / steps, ay + (by - ay) * step / steps,
+                          tech.CONT_SIZE)
+    canvas.square(tech.CONT, x0, y0, tech.CONT_SIZE)
+
+
+def tie_ring(canvas, inner):
+    """Closed p+ substrate tie around `inner` (Activ box edge): Activ, pSD, Cont, Metal1."""
+    outer = _grow(inner, tech.TIE_WIDTH)
+    canvas.ring(tech.ACTIV, outer, inner)
+    canvas.ring(tech.METAL1, outer, inner)
+    canvas.ring(tech.PSD, _grow(outer, tech.TIE_PSD_ENC), _grow(inner, -tech.TIE_PSD_ENC))
+    _contact_loop(canvas, _grow(inner, tech.TIE_WIDTH / 2))
+    return outer
+
+
+# ------------------------------------------------------------------------------
+# Array
+# ------------------------------------------------------------------------------
+
+def _unit_ties(canvas, unit, ox, oy):
+    """Contacts on the unit's own substrate ring and Metal1 out to its outline."""
+    outline = unit["outline"]
+    ring_in = unit["ring_inner"]
+    ring_out = unit["ring_outer"]
+    canvas.ring(tech.METAL1, (ox + outline[0], oy + outline[1], ox + outline[2], oy + outline[3]),
+                (ox + ring_in[0], oy + ring_in[1], ox + ring_in[2], oy + ring_in[3]))
+    centre = ((ring_out[0] + ring_in[0]) / 2, (ring_out[1] + ring_in[1]) / 2,
+              (ring_out[2] + ring_in[2]) / 2, (ring_out[3] + ring_in[3]) / 2)
+    _contact_loop(canvas, (ox + centre[0], oy + centre[1], ox + centre[2], oy + centre[3]))
+
+
+def _array_tracks(unit):
+    """Track heights in a unit's frame: collectors and VIN on Metal2, emitters on Metal3."""
+    c1 = unit["collector"][3] + tech.TERMINAL_CLEARANCE + tech.WIRE / 2
+    c2 = c1 + tech.WIRE + tech.TRACK_GAP
+    vin = unit["base"][1] - tech.TERMINAL_CLEARANCE - tech.WIRE / 2
+    middle = (unit["emitter"][1] + unit["emitter"][3]) / 2
+    offset = (tech.WIRE + tech.TRACK_GAP) / 2
+    return {"C1": tech.snap(c1), "C2": tech.snap(c2), "VIN": tech.snap(vin),
+            "E": tech.snap(middle - offset), "E2": tech.snap(middle + offset)}
+
+
+def draw_array(canvas, plan, npn_cell, unit):
+    """Units, their ties and terminal stubs; returns the outline and each row's track starts."""
+    pitch_x, pitch_y = tech.NPN_OUTLINE
+    outline = unit["outline"]
+    tracks = _array_tracks(unit)
+    nets = {"q1": {"C": "C1", "E": "E"}, "q2": {"C": "C2", "E": "E2"}}
+    row_nets = {}
+
+    for (col, row), role in sorted(plan["roles"].items()):
+        ox = col * pitch_x - outline[0]
+        oy = row * pitch_y - outline[1]
+        canvas.cell.add(gdstk.Reference(npn_cell, (ox, oy)))
+        _unit_ties(canvas, unit, ox, oy)
+        collector, base, emitter = unit["collector"], unit["base"], unit["emitter"]
+
+        if role == "dummy":
+            # every terminal joined on Metal1 and strapped to the unit's own tie
+            x0 = min(collector[0], base[0], unit["emitter_m1"][0])
+            x1 = max(collector[2], base[2], unit["emitter_m1"][2])
+            canvas.rect(tech.METAL1, ox + x0, oy + base[1], ox + x1, oy + collector[3])
+            middle = (unit["emitter_m1"][1] + unit["emitter_m1"][3]) / 2
+            canvas.rect(tech.METAL1, ox + unit["ring_inner"][0] - tech.OVERLAP,
+                        oy + middle - tech.WIRE / 2, ox + x0, oy + middle + tech.WIRE / 2)
+            continue
+
+        net_c, net_e = nets[role]["C"], nets[role]["E"]
+        used = row_nets.setdefault(row, {})
+        cx = ox + (collector[0] + collector[2]) / 2
+        bx = ox + (base[0] + base[2]) / 2
+        ex = ox + (emitter[0] + emitter[2]) / 2
+
+        # collector and base stubs on Metal1 up to their Metal2 tracks
+        yc = oy + tracks[net_c]
+        canvas.rect(tech.METAL1, cx - tech.WIRE_M1 / 2, oy + collector[1],
+                    cx + tech.WIRE_M1 / 2, yc + tech.PAD / 2)
+        canvas.stack(cx, yc, 0, 1)
+        yb = oy + tracks["VIN"]
+        canvas.rect(tech.METAL1, bx - tech.WIRE_M1 / 2, yb - tech.PAD / 2,
+                    bx + tech.WIRE_M1 / 2, oy + base[3])
+        canvas.stack(bx, yb, 0, 1)
+
+        # emitter pad straight up to its Metal3 track
+        ye = oy + tracks[net_e]
+        canvas.stack(ex, ye, 1, 2)
+
+        for net, x, y in ((net_c, cx, yc), ("VIN", bx, yb), (net_e, ex, ye)):
+            start = used.get(net, (x, y))
+            used[net] = (min(start[0], x), y)
+
+    width = plan["units"] * pitch_x
+    height = plan["units"] * pitch_y
+    return (0.0, 0.0, width, height), row_nets
+
+
+# ------------------------------------------------------------------------------
+# Resistor strings
+# ------------------------------------------------------------------------------
+
+def _res_unit_x(left, pitch, row, position):
+    """Left edge of the body of the unit at `position` in `row`."""
+    return left + position * pitch
+
+
+def _opposite(side):
+    return "top" if side == "bottom" else "bottom"
+
+
+def _string_order(plan, string):
+    """(row, position) of each unit of a string in series order: rows alternate direction."""
+    order = []
+    for row, slots in enumerate(plan):
+        found = [position for position, role in enumerate(slots) if role == string]
+        order.extend((row, position) for position in (found if row % 2 == 0 else found[::-1]))
+    return order
+
+
+def draw_resistors(canvas, record, plan, res_cell, res, left, top):
+    """Units, series links and dummy straps below `top`; returns the inner box and string ends."""
+    w = record["resistor_unit"]["w_um"]
+    pitch = w + tech.RES_GAP
+    row_pitch = _row_pitch(record)
+    body = res["body"]
+    track_offset = {"r1": tech.RES_TRACK_1, "r2": tech.RES_TRACK_2}
+
+    # rows from the top, their body spans and unit centres
+    longest = max(len(slots) for slots in plan)
+    first_x = (left + tech.RES_RING_GAP + tech.WIRE / 2
+               + (len(COLUMNS["left"]) - 1) * tech.RES_COLUMN_PITCH + tech.RES_SIDE)
+    body_top = top - tech.RES_RING_GAP - (tech.RES_TRACK_2 + tech.WIRE / 2)
+    bottoms = [tech.snap(body_top - record["resistor_unit"]["l_um"] - row * row_pitch)
+               for row in range(len(plan))]
+    tops = [bottom + record["resistor_unit"]["l_um"] for bottom in bottoms]
+    right_edge = first_x + (longest - 1) * pitch + w
+    columns = {
+        "right": {key: right_edge + tech.RES_SIDE + index * tech.RES_COLUMN_PITCH
+                  for index, key in enumerate(COLUMNS["right"])},
+        "left":  {key: first_x - tech.RES_SIDE - index * tech.RES_COLUMN_PITCH
+                  for index, key in enumerate(COLUMNS["left"])},
+    }
+    inner = (left, bottoms[-1] - tech.RES_TRACK_2 - tech.WIRE / 2 - tech.RES_RING_GAP,
+             max(columns["right"].values()) + tech.WIRE / 2 + tech.RES_RING_GAP, top)
+
+    def centre(row, position):
+        return _res_unit_x(first_x, pitch, row, position) + w / 2
+
+    def track_y(row, side, string):
+        if side == "bottom":
+            return bottoms[row] - track_offset[string]
+        return tops[row] + track_offset[string]
+
+    def head(row, position, side):
+        box = res[side]
+        x = _res_unit_x(first_x, pitch, row, position) - body[0]
+        y = bottoms[row] - body[1]
+        return (x + box[0], y + box[1], x + box[2], y + box[3])
+
+    def stub(row, position, side, string):
+        """Metal1 from a head to the string's track, and a via onto it."""
+        x = centre(row, position)
+        y = track_y(row, side, string)
+        box = head(row, position, side)
+        if side == "bottom":
+            canvas.rect(tech.METAL1, x - tech.WIRE_M1 / 2, y - tech.PAD / 2,
+                        x + tech.WIRE_M1 / 2, box[3])
+        else:
+            canvas.rect(tech.METAL1, x - tech.WIRE_M1 / 2, box[1],
+                        x + tech.WIRE_M1 / 2, y + tech.PAD / 2)
+        canvas.stack(x, y, 0, 1)
+        return x, y
+
+    # units and dummy straps
+    for row, slots in enumerate(plan):
+        for position, role in enumerate(slots):
+            x = _res_unit_x(first_x, pitch, row, position) - body[0]
+            canvas.cell.add(gdstk.Reference(res_cell, (x, bottoms[row] - body[1])))
+            if role != "dummy":
+                continue
+            to_left = position == 0
+            for side in ("bottom", "top"):
+                box = head(row, position, side)
+                edge = inner[0] - tech.OVERLAP if to_left else inner[2] + tech.OVERLAP
+                canvas.rect(tech.METAL1, edge, box[1], box[0] if to_left else box[2], box[3])
+
+    # series links: sides alternate; a row change runs down a side column
+    ends = {}
+    for string in ("r1", "r2"):
+        order = _string_order(plan, string)
+        count = len(order)
+        if string == "r2":
+            # R2 leaves its last unit at the bottom head, which drops to the tie ring
+            entry = "top" if (count - 1) % 2 == 0 else "bottom"
+        else:
+            entry = "top"
+        sides = []
+        for index in range(count):
+            sides.append(entry if index % 2 == 0 else _opposite(entry))
+
+        for index in range(count - 1):
+            (row_a, pos_a), (row_b, pos_b) = order[index], order[index + 1]
+            side = _opposite(sides[index])
+            xa, ya = stub(row_a, pos_a, side, string)
+            xb, yb = stub(row_b, pos_b, side, string)
+            if row_a == row_b:
+                canvas.hline(tech.METAL2, xa, xb, ya, tech.WIRE)
+                continue
+            column = columns["right" if row_a % 2 == 0 else "left"][string]
+            canvas.hline(tech.METAL2, xa, column, ya, tech.WIRE)
+            canvas.hline(tech.METAL2, xb, column, yb, tech.WIRE)
+            canvas.stack(column, ya, 1, 2)
+            canvas.stack(column, yb, 1, 2)
+            canvas.vline(tech.METAL3, column, ya, yb, tech.WIRE)
+
+        first, last = order[0], order[-1]
+        ends[string] = {
+            "start": (first, sides[0]),
+            "end":   (last, _opposite(sides[-1])),
+        }
+
+    # string ends run out to their own side columns: R1 from E2 to E, R2 from E
+    terminals = []
+    for string, which, net in (("r1", "start", "E2"), ("r1", "end", "E"), ("r2", "start", "E")):
+        (row, position), side = ends[string][which]
+        x, y = stub(row, position, side, string)
+        way = "left" if which == "start" or row % 2 == 1 else "right"
+        column = columns[way][net]
+        canvas.hline(tech.METAL2, x, column, y, tech.WIRE)
+        canvas.stack(column, y, 1, 2)
+        terminals.append((net, column, y))
+
+    # R2 to VSS: its last bottom head drops to the tie ring
+    (row, position), side = ends["r2"]["end"]
+    if side != "bottom":
+        raise LayoutError("R2 does not end on a bottom head")
+    box = head(row, position, side)
+    x = centre(row, position)
+    canvas.rect(tech.METAL1, x - tech.WIRE_M1 / 2, inner[1] - tech.OVERLAP, x + tech.WIRE_M1 / 2,
+                box[3])
+
+    return inner, terminals
+
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+def build(record, gds_path, work_dir):
+    """Draw uvlo_core from the record into `gds_path`; returns the path."""
+    validate(record)
+    array = array_plan(record)
+    strings = resistor_plan(record)
+
+    pcells = gdstk.read_gds(draw_pcells(record, work_dir))
+    cells = {cell.name: cell for cell in pcells.cells}
+    for name in (NPN_CELL, RES_CELL):
+        if name not in cells:
+            raise LayoutError(f"{name} missing from the PCell GDS")
+    npn = npn_geometry(cells[NPN_CELL])
+    res = res_geometry(cells[RES_CELL], record)
+
+    top = gdstk.Cell(CELL)
+    canvas = Canvas(top)
+
+    # array and its guard ring
+    outline, row_nets = draw_array(canvas, array, cells[NPN_CELL], npn)
+    guard_inner = _grow(outline, tech.GUARD_GAP)
+    guard = tie_ring(canvas, guard_inner)
+    canvas.ring(tech.METAL1, guard, outline)
+    canvas.ring(tech.PSD, _grow(guard, tech.TIE_PSD_ENC), outline)
+
+    # terminal channel under the guard ring: Metal4 buses of E and E2
+    bus = {"E": guard[1] - tech.TIE_PSD_ENC - tech.CHANNEL_MARGIN}
+    bus["E2"] = bus["E"] - tech.BUS_PITCH
+    res_top = bus["E2"] - tech.CHANNEL_MARGIN - tech.TIE_PSD_ENC - tech.TIE_WIDTH
+
+    # resistor block, left-aligned with the guard ring
+    res_left = guard[0] + tech.TIE_WIDTH
+    res_inner, terminals = draw_resistors(canvas, record, strings, cells[RES_CELL], res,
+                                          res_left, res_top)
+    res_ring = tie_ring(canvas, res_inner)
+
+    # Metal1 joins the two tie rings at their left sides
+    canvas.rect(tech.METAL1, guard[0], res_ring[3] - tech.OVERLAP, guard[0] + tech.TIE_WIDTH,
+                guard[1] + tech.OVERLAP)
+
+    # spines right of the guard ring: E2 and E on Metal5, then C1, C2, VIN on Metal3
+    right = guard[2] + tech.TIE_PSD_ENC + tech.CHANNEL_MARGIN + tech.SPINE / 2
+    spine_x = {net: right + index * tech.SPINE_PITCH
+               for index, net in enumerate(("E2", "E", "C1", "C2", "VIN"))}
+    spans = {net: [] for net in spine_x}
+    for row, used in sorted(row_nets.items()):
+        for net, (x0, y) in used.items():
+            if net in ("E", "E2"):
+                canvas.hline(tech.METAL3, x0, spine_x[net], y, tech.WIRE)
+                canvas.stack(spine_x[net], y, 2, 4)
+            else:
+                canvas.hline(tech.METAL2, x0, spine_x[net], y, tech.WIRE)
+                canvas.stack(spine_x[net], y, 1, 2)
+            spans[net].append(y)
+
+    # string-end columns rise on Metal3 to the buses
+    for net in ("E", "E2"):
+        columns = {}
+        for name, x, y in terminals:
+            if name == net:
+                columns[x] = min(columns.get(x, y), y)
+        canvas.hline(tech.METAL4, min(columns), spine_x[net], bus[net], tech.WIRE)
+        canvas.stack(spine_x[net], bus[net], 3, 4)
+        spans[net].append(bus[net])
+        for x, low in columns.items():
+            canvas.vline(tech.METAL3, x, low, bus[net], tech.WIRE)
+            canvas.stack(x, bus[net], 2, 3)
+
+    for net, ys in spans.items():
+        metal = tech.METAL5 if net in ("E", "E2") else tech.METAL3
+        canvas.vline(metal, spine_x[net], min(ys), max(ys), tech.SPINE)
+
+    # port labels on metal in the top cell
+    for net in ("VIN", "C1", "C2"):
+        canvas.label(net, tech.METAL3, spine_x[net], max(spans[net]), tech.PIN / 2)
+    canvas.label("VSS", tech.METAL1, guard[0] + tech.TIE_WIDTH / 2,
+                 (guard[1] + guard[3]) / 2, tech.PIN / 2)
+
+    # output
+    library = gdstk.Library("radtripsizer", unit=tech.UNIT, precision=tech.PRECISION)
+    library.add(top, cells[NPN_CELL], cells[RES_CELL])
+    gds_path = Path(gds_path)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(gds_path, timestamp=TIMESTAMP)
+    return gds_path
