@@ -11,18 +11,7 @@ import pytest
 from radtripsizer import kit, layout, tech
 from radtripsizer.record import RecordError
 
-
-def sized(n=4, k=1, r1=8, r2=38):
-    """Stand-in sizing record, shaped as record.py requires."""
-    return {
-        "cell": "uvlo_core", "kit": "ihp-sg13g2", "spec": "specs/uvlo.toml",
-        "generator": "tests/test_layout.py stand-in",
-        "array":         {"n": n, "k": k, "q1_units": k, "q2_units": n * k},
-        "resistor_unit": {"w_um": 2.0, "l_um": 13.0, "r_ohm": 9000.0},
-        "r1":            {"units": r1, "r_ohm": 9000.0 * r1},
-        "r2":            {"units": r2, "r_ohm": 9000.0 * r2},
-        "bias": {}, "vbe_fit": {}, "equations": {},
-    }
+from standin import sized
 
 
 def read(path):
