@@ -173,3 +173,18 @@ def test_size_failure_is_a_sizing_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(sizing.SizingError, match="not under PDK_ROOT"):
         sizing.size(SPEC, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Tiled arrays
+# ------------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=False, reason="at K = 9 the units carry 55 and 14 nA, and the "
+                   "linear m(T) fit of DVBE misses ngspice by 0.065 mV at 125 C against "
+                   "its 0.05 mV limit; the sizing study sets K and the DVBE model")
+def test_sizes_nine_tiles(tmp_path):
+    text = (ROOT / "specs" / "uvlo.toml").read_text()
+    path = tmp_path / "k9.toml"
+    path.write_text(text.replace("k                 = 1", "k                 = 9"))
+    sized = sizing.size(spec.load(path), tmp_path / "runs")
+    assert sized["array"]["q2_units"] == 36

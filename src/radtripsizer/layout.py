@@ -33,6 +33,7 @@ ROLES = {"C": "q1", "Q": "q2", "d": "dummy"}
 # between rows, then the string ends
 COLUMNS = {"left": ("r1", "r2", "E2", "E"), "right": ("r1", "r2", "E")}
 
+
 class LayoutError(Exception):
     """The PCells could not be drawn, or were not what the generator expects."""
 
