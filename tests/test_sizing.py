@@ -152,6 +152,24 @@ def test_vinref_against_balance_run(sized):
     assert found["divider_gain"] == pytest.approx(SPEC.trip_rise_v / found["vinref_v"], rel=1e-5)
 
 
+def test_drift_against_balance_runs(sized, tmp_path):
+    """Balance runs at both ends and mid-range hold VINREF(T) and the predicted drift."""
+    unit, found, fit = sized["resistor_unit"], sized["equations"], sized["vbe_fit"]
+    n1, n2 = sized["r1"]["units"], sized["r2"]["units"]
+    simulated = []
+    for temp in (SPEC.temp_min_c, SPEC.temp_mid_c, SPEC.temp_max_c):
+        predicted = equations.vinref(fit, found["g"], SPEC.n, temp)
+        run = sizing.balance(SPEC, n1, n2, unit["w_um"], unit["l_um"], predicted,
+                             tmp_path / f"t{int(temp + 50)}", temp_c=temp)
+        sizing.check_vinref(predicted, run["vinref_v"])
+        simulated.append(run["vinref_v"])
+
+    # three points bound the bow from below; a wrong sign of the PTAT slope
+    # would spread them by tens of mV
+    spread_mv = (max(simulated) - min(simulated)) * 1e3
+    assert spread_mv <= found["drift_vin_mv"] + 0.3
+
+
 def test_balance_run_catches_half_the_ptat_term(sized, tmp_path):
     """R2 halved halves G, which the balance run must show far past the tolerance."""
     unit, found = sized["resistor_unit"], sized["equations"]
