@@ -8,7 +8,7 @@ def sized(n=4, k=1, r1=8, r2=38):
     return {
         "cell": "uvlo_core", "kit": "ihp-sg13g2", "spec": "specs/uvlo.toml",
         "generator": "tests/standin.py",
-        "array":         {"n": n, "k": k, "q1_units": k, "q2_units": n * k},
+        "array":         {"n": n, "k": k},
         "resistor_unit": {"w_um": 2.0, "l_um": 13.0, "r_ohm": 9000.0},
         "r1":            {"units": r1, "r_ohm": 9000.0 * r1},
         "r2":            {"units": r2, "r_ohm": 9000.0 * r2},

@@ -149,10 +149,10 @@ def test_n8_k9_generates(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda r: r["array"].update(n=6, q2_units=6),             "no tile pattern"),
-    (lambda r: r["array"].update(k=2, q1_units=2, q2_units=8), "not a square"),
-    (lambda r: r["array"].update(q1_units=2),                  "do not follow"),
-    (lambda r: r.pop("resistor_unit"),                         "missing 'resistor_unit'"),
+    (lambda r: r["array"].update(n=6),          "no tile pattern"),
+    (lambda r: r["array"].update(k=2),          "not a square"),
+    (lambda r: r.pop("resistor_unit"),          "missing 'resistor_unit'"),
+    (lambda r: r.update(cell="uvlo core"),      "not a cell name"),
 ])
 def test_bad_array_fails_before_drawing(tmp_path, change, words):
     bad = copy.deepcopy(sized())

@@ -148,10 +148,10 @@ def test_garbled_record_fails(tmp_path):
 
 @pytest.mark.parametrize("change, words", [
     (lambda r: r.pop("r2"),                               "missing 'r2'"),
-    (lambda r: r["array"].update(q2_units=5),             "do not follow"),
     (lambda r: r["resistor_unit"].update(w_um="2"),       "must be float"),
-    (lambda r: r["array"].update(n=6, q2_units=6),        "no tile pattern"),
-    (lambda r: r["array"].update(k=2, q1_units=2, q2_units=8), "not a square"),
+    (lambda r: r["array"].update(n=6),                    "no tile pattern"),
+    (lambda r: r["array"].update(k=2),                    "not a square"),
+    (lambda r: r["r1"].update(units=0),                   "at least one unit"),
 ])
 def test_incomplete_record_fails(tmp_path, change, words):
     bad = copy.deepcopy(sized())
@@ -159,3 +159,10 @@ def test_incomplete_record_fails(tmp_path, change, words):
     with pytest.raises(RecordError, match=words):
         netlist.write(bad, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_rhigh_string_runs_start_to_end():
+    text = netlist.rhigh_string("R2", 3, 2.0, 12.5, "e", "0", "0")
+    assert text.splitlines() == ["XR2_1 e R2_1 0 rhigh w=2e-6 l=12.5e-6 b=0",
+                                 "XR2_2 R2_1 R2_2 0 rhigh w=2e-6 l=12.5e-6 b=0",
+                                 "XR2_3 R2_2 0 0 rhigh w=2e-6 l=12.5e-6 b=0"]

@@ -85,13 +85,6 @@ def test_templates_run_one_thread(name):
     assert text.rstrip().endswith(".end")
 
 
-def test_rhigh_string_runs_start_to_end():
-    lines = ngspice.rhigh_string("R2", 3, 2.0, 12.5, "e", "0").splitlines()
-    assert lines == ["XR2_1 e r2_1 0 rhigh w=2e-06 l=1.25e-05 b=0",
-                     "XR2_2 r2_1 r2_2 0 rhigh w=2e-06 l=1.25e-05 b=0",
-                     "XR2_3 r2_2 0 0 rhigh w=2e-06 l=1.25e-05 b=0"]
-
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------

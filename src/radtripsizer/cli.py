@@ -7,9 +7,7 @@ from pathlib import Path
 
 from radtripsizer import spec as speclib
 from radtripsizer.kit import KitError
-from radtripsizer.record import RecordError
-
-CELL = "uvlo_core"
+from radtripsizer.record import CELL, RecordError
 
 
 def _paths(build):

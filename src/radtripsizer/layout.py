@@ -12,7 +12,6 @@ import gdstk
 from radtripsizer import kit, tech
 from radtripsizer.record import RecordError, validate
 
-CELL      = "uvlo_core"
 NPN_CELL  = "npn13G2"
 RES_CELL  = "rhigh"
 PCELLS    = Path(__file__).parent / "klayout" / "pcells.py"
@@ -63,7 +62,7 @@ def array_plan(record):
                 roles[col, row] = "dummy"
 
     counts = {role: sum(1 for value in roles.values() if value == role) for role in ROLES.values()}
-    if counts["q1"] != record["array"]["q1_units"] or counts["q2"] != record["array"]["q2_units"]:
+    if counts["q1"] != k or counts["q2"] != n * k:
         raise RecordError("array: unit counts do not follow the tile pattern")
     return {"units": units, "roles": roles, "counts": counts}
 
@@ -557,7 +556,7 @@ def build(record, gds_path, work_dir):
     npn = npn_geometry(cells[NPN_CELL])
     res = res_geometry(cells[RES_CELL], record)
 
-    top = gdstk.Cell(CELL)
+    top = gdstk.Cell(record["cell"])
     canvas = Canvas(top)
 
     # array and its guard ring

@@ -62,16 +62,6 @@ def number(value):
     return f"{value:.12g}"
 
 
-def rhigh_string(name, units, w_um, l_um, start, end, body="0"):
-    """Instance lines of a series string of rhigh units from start to end."""
-    if units < 1:
-        raise SimulationError(f"string {name} needs at least one unit, not {units}")
-    nodes = [start] + [f"{name.lower()}_{i}" for i in range(1, units)] + [end]
-    return "\n".join(f"X{name}_{i + 1} {nodes[i]} {nodes[i + 1]} {body} rhigh "
-                     f"w={number(w_um * 1e-6)} l={number(l_um * 1e-6)} b=0"
-                     for i in range(units))
-
-
 # ------------------------------------------------------------------------------
 # Log reading
 # ------------------------------------------------------------------------------

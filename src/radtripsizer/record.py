@@ -4,6 +4,8 @@
 import json
 from pathlib import Path
 
+CELL = "uvlo_core"
+
 # required keys of each section, with their types
 FIELDS = {
     "cell":          str,
@@ -18,7 +20,7 @@ FIELDS = {
     "vbe_fit":       dict,
     "equations":     dict,
 }
-ARRAY_FIELDS    = {"n": int, "k": int, "q1_units": int, "q2_units": int}
+ARRAY_FIELDS    = {"n": int, "k": int}
 UNIT_FIELDS     = {"w_um": float, "l_um": float, "r_ohm": float}
 STRING_FIELDS   = {"units": int, "r_ohm": float}
 
@@ -48,9 +50,8 @@ def validate(record, where="sizing record"):
     _check(record["resistor_unit"], UNIT_FIELDS, f"{where}: resistor_unit")
     _check(record["r1"], STRING_FIELDS, f"{where}: r1")
     _check(record["r2"], STRING_FIELDS, f"{where}: r2")
-    array = record["array"]
-    if array["q2_units"] != array["n"] * array["k"] or array["q1_units"] != array["k"]:
-        raise RecordError(f"{where}: array counts do not follow N and K")
+    if not record["cell"].isidentifier():
+        raise RecordError(f"{where}: '{record['cell']}' is not a cell name")
     if record["r1"]["units"] < 1 or record["r2"]["units"] < 1:
         raise RecordError(f"{where}: a string needs at least one unit")
     return record

@@ -3,10 +3,9 @@
 # ------------------------------------------------------------------------------
 import math
 
-from radtripsizer import equations, ngspice, tech, vbe
+from radtripsizer import equations, netlist, ngspice, tech, vbe
+from radtripsizer.record import CELL
 
-CELL      = "uvlo_core"
-KIT       = "ihp-sg13g2"
 GENERATOR = "radtripsizer size (src/radtripsizer/sizing.py)"
 TILE      = "3x3"
 
@@ -140,8 +139,8 @@ def balance(spec, n1, n2, w_um, l_um, predicted_v, runs_dir, temp_c=TEMP_REF_C):
         "TEMP":       ngspice.number(temp_c),
         "Q1_UNITS":   "\n".join(q1),
         "Q2_UNITS":   "\n".join(q2),
-        "R1_STRING":  ngspice.rhigh_string("R1", n1, w_um, l_um, "q2e", "e"),
-        "R2_STRING":  ngspice.rhigh_string("R2", n2, w_um, l_um, "e", "0"),
+        "R1_STRING":  netlist.rhigh_string("R1", n1, w_um, l_um, "q2e", "e", "0"),
+        "R2_STRING":  netlist.rhigh_string("R2", n2, w_um, l_um, "e", "0", "0"),
     })
     try:
         figures = ngspice.run("core_balance", deck, runs_dir, ["vinref", "ic_balance"])
@@ -226,14 +225,12 @@ def _size(spec, runs_dir):
 
     return {
         "cell":      CELL,
-        "kit":       KIT,
+        "kit":       spec.kit,
         "spec":      spec.path,
         "generator": GENERATOR,
         "array": {
             "n":         n,
             "k":         k,
-            "q1_units":  k,
-            "q2_units":  n * k,
             "tile":      TILE,
             "device":    "npn13G2",
             "nx":        1,
@@ -327,6 +324,6 @@ def summary(record):
         ("drift at VDD",      f"{found['drift_vdd_mv']} mV"),
     ]
     width = max(len(name) for name, _ in rows)
-    lines = [f"{CELL} sizing"]
+    lines = [f"{record['cell']} sizing"]
     lines += [f"  {name:<{width}}  {value}" for name, value in rows]
     return "\n".join(lines)

@@ -5,7 +5,7 @@ import math
 
 import numpy
 
-from radtripsizer import equations, ngspice
+from radtripsizer import equations, netlist, ngspice
 
 STEP_C        = 5.0
 SLOPE_TEMP_C  = 27.0
@@ -84,7 +84,7 @@ def deck(spec, r1_units, w_um, l_um, ideality, temps_c):
         "LN_N":       ngspice.number(math.log(spec.n)),
         "M0":         ngspice.number(ideality["m0"]),
         "M1":         ngspice.number(ideality["m1"]),
-        "R1_STRING":  ngspice.rhigh_string("R1", r1_units, w_um, l_um, "r1_0", "0"),
+        "R1_STRING":  netlist.rhigh_string("R1", r1_units, w_um, l_um, "r1_0", "0", "0"),
         "MIRROR_Q1":  ngspice.number(1.0 / spec.k),
         "MIRROR_Q2":  ngspice.number(1.0 / (spec.n * spec.k)),
         "POINTS":     "\n".join(points),
