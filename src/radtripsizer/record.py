@@ -57,6 +57,11 @@ def validate(record, where="sizing record"):
     return record
 
 
+def significant(value, digits=7):
+    """value rounded to digits significant figures, so records stay byte-stable."""
+    return float(f"{value:.{digits}g}")
+
+
 def load(path):
     path = Path(path)
     try:

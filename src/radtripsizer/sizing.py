@@ -5,6 +5,7 @@ import math
 
 from radtripsizer import equations, netlist, ngspice, tech, vbe
 from radtripsizer.record import CELL
+from radtripsizer.record import significant as _round
 
 GENERATOR = "radtripsizer size (src/radtripsizer/sizing.py)"
 TILE      = "3x3"
@@ -292,10 +293,6 @@ def _size(spec, runs_dir):
             "temp_range_c": [spec.temp_min_c, spec.temp_max_c],
         },
     }
-
-
-def _round(value, digits=7):
-    return float(f"{value:.{digits}g}")
 
 
 # ------------------------------------------------------------------------------

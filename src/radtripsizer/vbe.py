@@ -6,11 +6,11 @@ import math
 import numpy
 
 from radtripsizer import equations, netlist, ngspice
+from radtripsizer.record import significant as _round
 
 STEP_C        = 5.0
 SLOPE_TEMP_C  = 27.0
 SLOPE_STEP_C  = 1.0
-DIGITS        = 7
 
 # limits of the fits against the ngspice points
 FIT_LIMIT_MV   = 0.5
@@ -249,9 +249,10 @@ def characterise(spec, r1_units, w_um, l_um, ideality, runs_dir):
     delta = [rows[temp]["vbe1"] - rows[temp]["vbe2"] for temp in every]
 
     # fits on the sweep, checked at every ngspice point
-    coefficients = fit(temps, [rows[temp]["vbe1"] for temp in temps])
-    measured = fit_delta(temps, [rows[temp]["vbe1"] - rows[temp]["vbe2"] for temp in temps],
-                         spec.n)
+    swept_vbe1 = [rows[temp]["vbe1"] for temp in temps]
+    swept_delta = [rows[temp]["vbe1"] - rows[temp]["vbe2"] for temp in temps]
+    coefficients = fit(temps, swept_vbe1)
+    measured = fit_delta(temps, swept_delta, spec.n)
     worst_temp, worst = check_fit(coefficients, every, vbe1)
     delta_temp, delta_worst = check_delta(measured, spec.n, every, delta)
 
@@ -273,9 +274,8 @@ def characterise(spec, r1_units, w_um, l_um, ideality, runs_dir):
         "bias_law_m0":           ideality["m0"],
         "bias_law_m1":           ideality["m1"],
         "temperatures":          temps,
-        "vbe_v":                 [_round(rows[temp]["vbe1"], 9) for temp in temps],
-        "dvbe_v":                [_round(rows[temp]["vbe1"] - rows[temp]["vbe2"], 9)
-                                  for temp in temps],
+        "vbe_v":                 [_round(value, 9) for value in swept_vbe1],
+        "dvbe_v":                [_round(value, 9) for value in swept_delta],
         "ic_27c_a":              _round(rows[SLOPE_TEMP_C]["ic"]),
         "max_error_mv":          round(abs(worst) * 1e3, 4),
         "max_error_temp_c":      worst_temp,
@@ -290,7 +290,3 @@ def characterise(spec, r1_units, w_um, l_um, ideality, runs_dir):
         "slope_error_pct":       round(relative * 100, 3),
         "slope_limit_pct":       SLOPE_LIMIT * 100,
     }
-
-
-def _round(value, digits=DIGITS):
-    return float(f"{value:.{digits}g}")
