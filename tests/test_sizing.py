@@ -105,7 +105,7 @@ def test_record_is_valid(sized):
     assert sized["spec"] == SPEC.path
     assert sized["generator"].startswith("radtripsizer size")
     array = sized["array"]
-    assert (array["n"], array["k"]) == (4, 1)
+    assert (array["layout"], array["n"], array["k"], array["nx"]) == ("tiles", 4, 1, 1)
     assert array["tile"] == "3x3"
 
 
@@ -194,15 +194,86 @@ def test_size_failure_is_a_sizing_error(tmp_path, monkeypatch):
 
 
 # ------------------------------------------------------------------------------
-# Tiled arrays
+# Tiled arrays and leakage balance
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=False, reason="at K = 9 the units carry 55 and 14 nA, and the "
-                   "linear m(T) fit of DVBE misses ngspice by 0.065 mV at 125 C against "
-                   "its 0.05 mV limit; the sizing study sets K and the DVBE model")
-def test_sizes_nine_tiles(tmp_path):
-    text = (ROOT / "specs" / "uvlo.toml").read_text()
-    path = tmp_path / "k9.toml"
-    path.write_text(text.replace("k                 = 1", "k                 = 9"))
+@pytest.fixture(scope="module")
+def tiled(tmp_path_factory):
+    return sizing.size(spec.load(ROOT / "specs" / "uvlo_k9.toml"), tmp_path_factory.mktemp("k9"))
+
+
+def test_sizes_nine_tiles(tiled):
+    record.validate(tiled)
+    array = tiled["array"]
+    assert tiled["cell"] == "uvlo_core_k9"
+    assert (array["layout"], array["n"], array["k"], array["nx"]) == ("tiles", 8, 9, 1)
+    assert tiled["bias"]["q2_unit_a"] == pytest.approx(tiled["bias"]["current_27c_a"] / 72,
+                                                       rel=1e-6)
+    assert tiled["equations"]["quantisation"]["tilt_vdd_mv"] <= sizing.QUANTISATION_LIMIT_MV
+    assert abs(tiled["equations"]["vinref_ngspice"]["error_mv"]) <= sizing.VINREF_TOLERANCE_MV
+
+
+def test_tiles_balance_with_a_unit_for_each_q2_unit(tiled):
+    """Q2's 72 units against Q1's 9: 63 off units make the junctions equal."""
+    assert tiled["array"]["off_units"] == (8 - 1) * 9
+    leakage = tiled["array"]["leakage"]
+    assert leakage["unit_a"] == leakage["device_a"]
+
+
+def test_devices_size_with_fewer_off_units(tmp_path):
+    text = (ROOT / "specs" / "uvlo_k9.toml").read_text()
+    path = tmp_path / "devices.toml"
+    path.write_text(text.replace('array             = "tiles"', 'array             = "devices"')
+                    .replace('"uvlo_core_k9"', '"uvlo_core_d9"'))
     sized = sizing.size(spec.load(path), tmp_path / "runs")
-    assert sized["array"]["k"] == 9
+    array = sized["array"]
+    assert (array["layout"], array["nx"]) == ("devices", 8)
+    assert sized["bias"]["q2_unit_a"] == pytest.approx(sized["bias"]["current_27c_a"] / 9,
+                                                       rel=1e-6)
+    # an Nx = 8 device leaks less than eight units, so fewer than 63 off units
+    leakage = array["leakage"]
+    ratio = leakage["device_a"] / leakage["unit_a"]
+    assert 1.0 < ratio < 8.0
+    assert array["off_units"] == round(9 * (ratio - 1)) < 63
+
+
+def test_leakage_against_second_runs(tmp_path):
+    """Against the plan's own probes at 125 C: about 86 pA a unit, 440 pA an Nx = 10 device."""
+    unit, device = sizing.junction_leakage(10, 125.0, tmp_path)
+    assert unit == pytest.approx(86e-12, rel=0.2)
+    assert device == pytest.approx(440e-12, rel=0.2)
+
+
+def test_leakage_grows_with_temperature(tmp_path):
+    # ngspice's gmin puts a floor of about a pA under the 27 C figure
+    cold, _ = sizing.junction_leakage(1, 27.0, tmp_path / "cold")
+    hot, _ = sizing.junction_leakage(1, 125.0, tmp_path / "hot")
+    assert hot > 10 * cold
+
+
+@pytest.mark.parametrize("k, count, unit, device, expected", [
+    (9, 72, 1.0, 1.0, 63),         # tiles of N = 8
+    (9, 9, 1.0, 4.4, 31),          # 9 x 4.4 - 9 = 30.6
+    (9, 9, 1.0, 4.35, 30),         # 9 x 4.35 - 9 = 30.15
+    (4, 4, 2.0, 2.0, 0),           # equal junctions need none
+])
+def test_off_unit_count_by_hand(k, count, unit, device, expected):
+    assert sizing.off_units(k, count, unit, device) == expected
+
+
+@pytest.mark.parametrize("unit, device", [(0.0, 1e-10), (-1e-11, 1e-10), (1e-10, 0.5e-10)])
+def test_unreadable_leakage_fails(tmp_path, monkeypatch, unit, device):
+    monkeypatch.setattr(sizing.ngspice, "run",
+                        lambda *args: {"leak_unit": unit, "leak_device": device})
+    with pytest.raises(sizing.SizingError, match="leakage reads"):
+        sizing.junction_leakage(8, 125.0, tmp_path)
+
+
+def test_failed_leakage_run_is_a_sizing_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sizing.SizingError, match="leakage run failed"):
+        sizing.junction_leakage(8, 125.0, tmp_path)
+
+
+def test_no_off_units_unless_asked(sized):
+    assert sized["array"]["off_units"] == 0 and "leakage" not in sized["array"]

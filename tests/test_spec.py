@@ -45,6 +45,8 @@ def test_default_spec_reads():
     assert value.trip_rise_v == pytest.approx(2.90)
     assert value.supply_max_v == pytest.approx(3.63)
     assert (value.n, value.k) == (4, 1)
+    assert (value.cell, value.array, value.leakage_balance) == ("uvlo_core", "tiles", False)
+    assert value.q2_devices == (4, 1)
     assert value.trip_fall_v == pytest.approx(2.75)
     assert value.temp_mid_c == pytest.approx(42.5)
 
@@ -72,6 +74,10 @@ def test_bad_case_names_field(name, field, words):
     ("min_c = -40",          "min_c = 125",           "temperature"),
     ("rise_v        = 2.90", "rise_v        = \"2.90\"", "trip.rise_v"),
     ("n                 = 4", "n                 = 4.0", "core.n"),
+    ('array             = "tiles"',    'array             = "tile"',      "core.array"),
+    ("leakage_balance   = false",      "leakage_balance   = 0",           "core.leakage_balance"),
+    ('cell              = "uvlo_core"', 'cell              = "uvlo core"', "core.cell"),
+    ('cell              = "uvlo_core"', "cell              = 1",           "core.cell"),
 ])
 def test_just_past_limit_fails(tmp_path, old, new, field):
     with pytest.raises(spec.SpecError) as raised:
@@ -88,6 +94,53 @@ def test_just_past_limit_fails(tmp_path, old, new, field):
 ])
 def test_just_inside_limit_passes(tmp_path, old, new):
     spec.load(_variant(tmp_path, old, new))
+
+
+# ------------------------------------------------------------------------------
+# Array options
+# ------------------------------------------------------------------------------
+
+DEVICES = 'array             = "devices"'
+TILES = 'array             = "tiles"'
+
+
+def _devices(tmp_path, n, k):
+    text = (DEFAULT.read_text().replace(TILES, DEVICES)
+            .replace("n                 = 4", f"n                 = {n}")
+            .replace("k                 = 1", f"k                 = {k}"))
+    path = tmp_path / "devices.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("n, k, field", [(11, 2, "core.n"), (1, 2, "core.n"), (10, 1, "core.k")])
+def test_devices_just_past_limit_fail(tmp_path, n, k, field):
+    with pytest.raises(spec.SpecError) as raised:
+        spec.load(_devices(tmp_path, n, k))
+    assert raised.value.field == field
+
+
+@pytest.mark.parametrize("n, k", [(10, 2), (2, 2), (8, 9)])
+def test_devices_just_inside_limit_pass(tmp_path, n, k):
+    value = spec.load(_devices(tmp_path, n, k))
+    assert value.q2_devices == (k, n)
+
+
+def test_array_options_take_defaults(tmp_path):
+    text = DEFAULT.read_text()
+    for line in ('cell              = "uvlo_core"\n', TILES + "\n", "leakage_balance   = false\n"):
+        assert line in text
+        text = text.replace(line, "")
+    path = tmp_path / "short.toml"
+    path.write_text(text)
+    value = spec.load(path)
+    assert (value.cell, value.array, value.leakage_balance) == ("uvlo_core", "tiles", False)
+
+
+def test_tiled_variant_reads():
+    value = spec.load(ROOT / "specs" / "uvlo_k9.toml")
+    assert (value.cell, value.n, value.k, value.leakage_balance) == ("uvlo_core_k9", 8, 9, True)
+    assert value.q2_devices == (72, 1)
 
 
 def test_missing_table_fails(tmp_path):

@@ -7,16 +7,16 @@ from pathlib import Path
 
 from radtripsizer import spec as speclib
 from radtripsizer.kit import KitError
-from radtripsizer.record import CELL, RecordError
+from radtripsizer.record import RecordError
 
 
-def _paths(build):
+def _paths(build, cell):
     build = Path(build)
     return {
-        "record":  build / "cells" / f"{CELL}.sizing.json",
-        "netlist": build / "cells" / f"{CELL}.spice",
-        "gds":     build / "gds" / f"{CELL}.gds",
-        "runs":    build / "runs",
+        "record":  build / "cells" / f"{cell}.sizing.json",
+        "netlist": build / "cells" / f"{cell}.spice",
+        "gds":     build / "gds" / f"{cell}.gds",
+        "runs":    build / "runs" / cell,
     }
 
 
@@ -84,7 +84,7 @@ def main(argv=None):
     from radtripsizer.sizing import SizingError
     from radtripsizer.vbe import FitError
 
-    paths = _paths(args.build)
+    paths = _paths(args.build, spec.cell)
     try:
         if args.step in ("size", "all"):
             _size(spec, paths)

@@ -2,9 +2,13 @@
 # record.py    Sizing record: the one input of every generator
 # ------------------------------------------------------------------------------
 import json
+import math
 from pathlib import Path
 
-CELL = "uvlo_core"
+# array options: tiles of Nx = 1 units, or K Q2 devices of Nx = N
+LAYOUTS   = ("tiles", "devices")
+TILE_N    = (4, 8)
+DEVICE_NX = (2, 10)
 
 # required keys of each section, with their types
 FIELDS = {
@@ -20,7 +24,7 @@ FIELDS = {
     "vbe_fit":       dict,
     "equations":     dict,
 }
-ARRAY_FIELDS    = {"n": int, "k": int}
+ARRAY_FIELDS    = {"layout": str, "n": int, "k": int, "nx": int, "off_units": int}
 UNIT_FIELDS     = {"w_um": float, "l_um": float, "r_ohm": float}
 STRING_FIELDS   = {"units": int, "r_ohm": float}
 
@@ -54,7 +58,33 @@ def validate(record, where="sizing record"):
         raise RecordError(f"{where}: '{record['cell']}' is not a cell name")
     if record["r1"]["units"] < 1 or record["r2"]["units"] < 1:
         raise RecordError(f"{where}: a string needs at least one unit")
+    _check_array(record["array"], f"{where}: array")
     return record
+
+
+def _check_array(array, where):
+    layout, n, k, nx = array["layout"], array["n"], array["k"], array["nx"]
+    if layout not in LAYOUTS:
+        raise RecordError(f"{where}: layout '{layout}' is not one of {', '.join(LAYOUTS)}")
+    if layout == "tiles":
+        root = math.isqrt(max(k, 0))
+        if n not in TILE_N:
+            raise RecordError(f"{where}: no tile pattern for N = {n} (4 or 8)")
+        if k < 1 or root * root != k:
+            raise RecordError(f"{where}: K = {k} is not a square number of tiles")
+        if nx != 1:
+            raise RecordError(f"{where}: tiles are built of Nx = 1 units, not Nx = {nx}")
+    else:
+        if not DEVICE_NX[0] <= n <= DEVICE_NX[1]:
+            raise RecordError(f"{where}: N = {n} lies outside Nx = {DEVICE_NX[0]} to {DEVICE_NX[1]}")
+        if nx != n:
+            raise RecordError(f"{where}: Q2 devices need Nx = N = {n}, not {nx}")
+        # one Q1 unit and one Q2 device can never share a centroid
+        if k < 2:
+            raise RecordError(f"{where}: K = {k} Q1 unit and Q2 device cannot be common-centroid "
+                              f"(K must be 2 or more)")
+    if array["off_units"] < 0:
+        raise RecordError(f"{where}: off_units must not be negative, not {array['off_units']}")
 
 
 def significant(value, digits=7):

@@ -4,7 +4,6 @@
 import math
 
 from radtripsizer import equations, netlist, ngspice, tech, vbe
-from radtripsizer.record import CELL
 from radtripsizer.record import significant as _round
 
 GENERATOR = "radtripsizer size (src/radtripsizer/sizing.py)"
@@ -18,10 +17,11 @@ RHIGH_SHEET_OHM     = 1360.0
 RHIGH_WIDTH_LOSS_UM = 0.08
 RHIGH_HEAD_OHM_UM   = 80.0
 
-# string choice
+# string choice. The zero-slope ratio at N = 8 (about 3.96) needs some 110
+# units to fall inside the quantisation limit, so the search runs that far.
 R1_UNITS_MIN          = 4
-R1_UNITS_MAX          = 16
-UNITS_MAX             = 100
+R1_UNITS_MAX          = 32
+UNITS_MAX             = 160
 UNIT_LENGTH_MIN_UM    = 4.0
 UNIT_LENGTH_MAX_UM    = 40.0
 QUANTISATION_LIMIT_MV = 1.0
@@ -30,6 +30,9 @@ QUANTISATION_LIMIT_MV = 1.0
 PASSES       = 4
 LENGTH_TRIES = 3
 LAW_SETTLED  = 1e-4
+
+# leakage balance: collector held where the cascode puts it
+LEAKAGE_COLLECTOR_V = 1.0
 
 # checks against ngspice
 CURRENT_LIMIT  = 0.01
@@ -130,8 +133,9 @@ def balance(spec, n1, n2, w_um, l_um, predicted_v, runs_dir, temp_c=TEMP_REF_C):
     collector = round(predicted_v, 2)
     start = max(0.3, round(predicted_v - BALANCE_SPAN_V, 2))
     stop = round(predicted_v + BALANCE_SPAN_V, 2)
+    count, nx = spec.q2_devices
     q1 = [f"XQ1_{i + 1} c1 vin e 0 npn13G2 Nx=1" for i in range(spec.k)]
-    q2 = [f"XQ2_{i + 1} c2 vin q2e 0 npn13G2 Nx=1" for i in range(spec.n * spec.k)]
+    q2 = [f"XQ2_{i + 1} c2 vin q2e 0 npn13G2 Nx={nx}" for i in range(count)]
     deck = ngspice.render(ngspice.template("core_balance"), {
         "VIN_START":  ngspice.number(start),
         "VIN_STOP":   ngspice.number(stop),
@@ -169,6 +173,50 @@ def check_current(predicted_a, simulated_a, limit=CURRENT_LIMIT):
                           f"predicted {predicted_a:.4g} A by {relative * 100:.2f} % "
                           f"(limit {limit * 100:g} %)")
     return relative
+
+
+# ------------------------------------------------------------------------------
+# Leakage balance
+# ------------------------------------------------------------------------------
+
+def junction_leakage(nx, temp_c, runs_dir, collector_v=LEAKAGE_COLLECTOR_V):
+    """Collector-substrate leakage of an off unit and an off Nx device, in A."""
+    deck = ngspice.render(ngspice.template("junction_leakage"), {
+        "VCOL": ngspice.number(collector_v),
+        "NX":   str(nx),
+        "TEMP": ngspice.number(temp_c),
+    })
+    try:
+        figures = ngspice.run("junction_leakage", deck, runs_dir, ["leak_unit", "leak_device"])
+    except ngspice.SimulationError as error:
+        raise SizingError(f"leakage run failed: {error}") from None
+    unit, device = figures["leak_unit"], figures["leak_device"]
+    if not (unit > 0 and device >= unit):
+        raise SizingError(f"leakage reads {unit} A a unit and {device} A an Nx = {nx} device")
+    return unit, device
+
+
+def off_units(k, q2_count, unit_a, device_a):
+    """QL units that give Q1's collector the junction of Q2's: K units already sit there."""
+    return max(0, round((q2_count * device_a - k * unit_a) / unit_a))
+
+
+def leakage_balance(spec, runs_dir):
+    """QL count and the leakage figures behind it; none unless the spec asks."""
+    if not spec.leakage_balance:
+        return 0, None
+    count, nx = spec.q2_devices
+    unit, device = junction_leakage(nx, spec.temp_max_c, runs_dir)
+    figures = {
+        "unit_a":      _round(unit),
+        "device_a":    _round(device),
+        "device_nx":   nx,
+        "collector_v": LEAKAGE_COLLECTOR_V,
+        "temp_c":      spec.temp_max_c,
+        "q1_side_a":   _round(spec.k * unit),
+        "q2_side_a":   _round(count * device),
+    }
+    return off_units(spec.k, count, unit, device), figures
 
 
 # ------------------------------------------------------------------------------
@@ -224,18 +272,21 @@ def _size(spec, runs_dir):
     simulated = balance(spec, n1, n2, width, length, found["vinref_v"], runs_dir)
     error_mv = check_vinref(found["vinref_v"], simulated["vinref_v"])
 
+    # off units on Q1's collector
+    ql, leakage = leakage_balance(spec, runs_dir)
+    array = {"layout": spec.array, "n": n, "k": k}
+    if spec.array == "tiles":
+        array["tile"] = TILE
+    array.update({"device": "npn13G2", "nx": spec.q2_devices[1], "off_units": ql})
+    if leakage:
+        array["leakage"] = leakage
+
     return {
-        "cell":      CELL,
+        "cell":      spec.cell,
         "kit":       spec.kit,
         "spec":      spec.path,
         "generator": GENERATOR,
-        "array": {
-            "n":         n,
-            "k":         k,
-            "tile":      TILE,
-            "device":    "npn13G2",
-            "nx":        1,
-        },
+        "array":     array,
         "resistor_unit": {
             "device":      "rhigh",
             "w_um":        width,
@@ -252,7 +303,7 @@ def _size(spec, runs_dir):
             "current_27c_a":      _round(current),
             "current_ngspice_a":  fit["ic_27c_a"],
             "q1_unit_a":          _round(current / k),
-            "q2_unit_a":          _round(current / (n * k)),
+            "q2_unit_a":          _round(current / spec.q2_devices[0]),
             "vt_ln_n_v":          _round(equations.dvbe(vbe.IDEAL, n, TEMP_REF_C)),
             "dvbe_v":             _round(delta),
             "m_27c":              _round(delta / equations.dvbe(vbe.IDEAL, n, TEMP_REF_C)),
@@ -303,8 +354,9 @@ def summary(record):
     unit, fit, found = record["resistor_unit"], record["vbe_fit"], record["equations"]
     quantisation, check = found["quantisation"], found["vinref_ngspice"]
     rows = [
-        ("array",             f"N = {record['array']['n']}, K = {record['array']['k']}, "
-                              f"tile {record['array']['tile']}"),
+        ("array",             f"{record['array']['layout']}, N = {record['array']['n']}, "
+                              f"K = {record['array']['k']}, Q2 Nx = {record['array']['nx']}, "
+                              f"{record['array']['off_units']} off units"),
         ("rhigh unit",        f"{unit['w_um']} x {unit['l_um']} um, {unit['r_ohm']:.1f} ohm"),
         ("R1",                f"{record['r1']['units']} units, {record['r1']['r_ohm'] / 1e3:.2f} kohm"),
         ("R2",                f"{record['r2']['units']} units, {record['r2']['r_ohm'] / 1e3:.2f} kohm"),

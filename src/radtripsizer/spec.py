@@ -8,6 +8,8 @@ from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
 TILES = (4, 8)
+ARRAYS = ("tiles", "devices")
+DEVICE_NX = (2, 10)
 MIN_RESISTOR_WIDTH_UM = 2.0
 
 
@@ -37,6 +39,9 @@ class Spec:
     k:                 int
     current_a:         float
     resistor_width_um: float
+    cell:              str
+    array:             str
+    leakage_balance:   bool
 
     @property
     def trip_fall_v(self):
@@ -45,6 +50,13 @@ class Spec:
     @property
     def temp_mid_c(self):
         return 0.5 * (self.temp_min_c + self.temp_max_c)
+
+    @property
+    def q2_devices(self):
+        """Q2 as (instance count, Nx): N K units, or K devices of Nx = N."""
+        if self.array == "devices":
+            return self.k, self.n
+        return self.n * self.k, 1
 
 
 # ------------------------------------------------------------------------------
@@ -69,11 +81,22 @@ SCHEMA = {
         "max_c": float,
     },
     "core": {
+        "cell":              str,
+        "array":             str,
         "n":                 int,
         "k":                 int,
         "current_ua":        float,
         "resistor_width_um": float,
+        "leakage_balance":   bool,
     },
+}
+
+# keys that may be left out, with the value they then take; the core cell
+# is named after the block unless given
+DEFAULTS = {
+    "core.cell":            None,
+    "core.array":           "tiles",
+    "core.leakage_balance": False,
 }
 
 
@@ -84,6 +107,8 @@ def _walk(path, table, schema, prefix):
     for key, kind in schema.items():
         name = prefix + key
         if key not in table:
+            if name in DEFAULTS:
+                continue
             raise SpecError(path, name, "missing")
         value = table[key]
         if isinstance(kind, dict):
@@ -98,6 +123,9 @@ def _walk(path, table, schema, prefix):
         elif kind is int:
             if isinstance(value, bool) or not isinstance(value, int):
                 raise SpecError(path, name, f"must be an integer, not {value!r}")
+        elif kind is bool:
+            if not isinstance(value, bool):
+                raise SpecError(path, name, f"must be true or false, not {value!r}")
         elif not isinstance(value, kind):
             raise SpecError(path, name, f"must be a string, not {value!r}")
 
@@ -150,12 +178,28 @@ def load(path):
     if not temperature["min_c"] < temperature["max_c"]:
         raise SpecError(path, "temperature", "needs min_c < max_c")
 
-    # core
-    if core["n"] not in TILES:
-        raise SpecError(path, "core.n", f"must be one of {TILES}, not {core['n']}")
-    root = math.isqrt(max(core["k"], 0))
-    if core["k"] < 1 or root * root != core["k"]:
-        raise SpecError(path, "core.k", f"must be a square number of tiles, not {core['k']}")
+    # core cell name and array option
+    cell = core.get("cell", f"{table['block']}_core")
+    if not cell.isidentifier():
+        raise SpecError(path, "core.cell", f"'{cell}' is not a cell name")
+    array = core.get("array", DEFAULTS["core.array"])
+    if array not in ARRAYS:
+        raise SpecError(path, "core.array", f"must be one of {', '.join(ARRAYS)}, not '{array}'")
+    n, k = core["n"], core["k"]
+    if array == "tiles":
+        if n not in TILES:
+            raise SpecError(path, "core.n", f"must be one of {TILES} for tiles, not {n}")
+        root = math.isqrt(max(k, 0))
+        if k < 1 or root * root != k:
+            raise SpecError(path, "core.k", f"must be a square number of tiles, not {k}")
+    else:
+        if not DEVICE_NX[0] <= n <= DEVICE_NX[1]:
+            raise SpecError(path, "core.n", f"must lie from {DEVICE_NX[0]} to {DEVICE_NX[1]} "
+                                            f"for Q2 devices of Nx = N, not {n}")
+        # one Q1 unit and one Q2 device can never share a centroid
+        if k < 2:
+            raise SpecError(path, "core.k", f"must be 2 or more for a common-centroid "
+                                            f"devices array, not {k}")
     if not core["current_ua"] > 0:
         raise SpecError(path, "core.current_ua", f"must be positive, not {core['current_ua']}")
     if core["resistor_width_um"] < MIN_RESISTOR_WIDTH_UM:
@@ -178,4 +222,7 @@ def load(path):
         k=core["k"],
         current_a=core["current_ua"] * 1e-6,
         resistor_width_um=float(core["resistor_width_um"]),
+        cell=cell,
+        array=array,
+        leakage_balance=core.get("leakage_balance", DEFAULTS["core.leakage_balance"]),
     )

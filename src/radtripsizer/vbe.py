@@ -86,7 +86,8 @@ def deck(spec, r1_units, w_um, l_um, ideality, temps_c):
         "M1":         ngspice.number(ideality["m1"]),
         "R1_STRING":  netlist.rhigh_string("R1", r1_units, w_um, l_um, "r1_0", "0", "0"),
         "MIRROR_Q1":  ngspice.number(1.0 / spec.k),
-        "MIRROR_Q2":  ngspice.number(1.0 / (spec.n * spec.k)),
+        "MIRROR_Q2":  ngspice.number(1.0 / spec.q2_devices[0]),
+        "NX_Q2":      str(spec.q2_devices[1]),
         "POINTS":     "\n".join(points),
     })
 
@@ -269,8 +270,9 @@ def characterise(spec, r1_units, w_um, l_um, ideality, runs_dir):
                                   "m1": "1/K", "T": "K"},
         "form":                  "VBE1(T) = a0 - a1 T - a2 T ln T, "
                                  "DVBE(T) = (m0 + m1 T) (kT/q) ln N",
-        "device":                "npn13G2 Nx=1",
-        "bias_law":              "IC1 = I/K, IC2 = I/(N K) a unit, I = DVBE(T)/R1(T), VBC = 0",
+        "device":                f"npn13G2 Nx=1, Q2 Nx={spec.q2_devices[1]}",
+        "bias_law":              "IC1 = I/K a Q1 unit, IC2 = I/(Q2 count) a Q2 device, "
+                                 "I = DVBE(T)/R1(T), VBC = 0, VCS = 0",
         "bias_law_m0":           ideality["m0"],
         "bias_law_m1":           ideality["m1"],
         "temperatures":          temps,
