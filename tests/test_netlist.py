@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_netlist.py    Netlist of uvlo_core from a sizing record
+# test_netlist.py    Netlist of the core cell from a sizing record
 # ------------------------------------------------------------------------------
 import copy
 import json
 import re
+from collections import Counter
 
 import pytest
 
@@ -110,15 +111,87 @@ def test_strings_in_series(text):
 
 
 # ------------------------------------------------------------------------------
-# Larger array
+# Array options
 # ------------------------------------------------------------------------------
 
-def test_n8_k9_counts(tmp_path):
-    text = netlist.write(sized(n=8, k=9, r1=2, r2=5), tmp_path / "big.spice").read_text()
-    rows = instances(text)
-    assert len(by_prefix(rows, "XQ1")) == 9
-    assert len(by_prefix(rows, "XQ2")) == 72
-    assert len(by_prefix(rows, "XQD")) == 11 * 11 - 81
+OPTIONS = {
+    "tiles_n4_k1":       {},
+    "tiles_n8_k9":       {"n": 8, "k": 9},
+    "tiles_n8_k9_ql":    {"n": 8, "k": 9, "off_units": 63},
+    "devices_n8_k9":     {"n": 8, "k": 9, "layout": "devices"},
+    "devices_n8_k9_ql":  {"n": 8, "k": 9, "layout": "devices", "off_units": 30},
+    "devices_n10_k4":    {"n": 10, "k": 4, "layout": "devices"},
+    "devices_n10_k4_ql": {"n": 10, "k": 4, "layout": "devices", "off_units": 17},
+}
+
+# pins c b e bn of each instance prefix
+PINS = {
+    "XQ1": ["C1", "VIN", "E", "VSS"],
+    "XQ2": ["C2", "VIN", "E2", "VSS"],
+    "XQL": ["C1", "VSS", "VSS", "VSS"],
+    "XQD": ["VSS", "VSS", "VSS", "VSS"],
+}
+
+
+def nx_counts(rows, prefix):
+    return Counter(row[6] for row in by_prefix(rows, prefix))
+
+
+@pytest.fixture(params=sorted(OPTIONS))
+def option(request, tmp_path):
+    options = OPTIONS[request.param]
+    record = sized(r1=2, r2=5, **options)
+    text = netlist.write(record, tmp_path / "core.spice").read_text()
+    return options, record, instances(text)
+
+
+def test_counts_by_role_and_nx(option):
+    options, record, rows = option
+    n, k = options.get("n", 4), options.get("k", 1)
+    off = options.get("off_units", 0)
+    devices = options.get("layout") == "devices"
+    assert nx_counts(rows, "XQ1") == {"Nx=1": k}
+    assert nx_counts(rows, "XQ2") == ({f"Nx={n}": k} if devices else {"Nx=1": n * k})
+    assert nx_counts(rows, "XQL") == ({"Nx=1": off} if off else {})
+    assert set(nx_counts(rows, "XQD")) <= {"Nx=1", f"Nx={n}" if devices else "Nx=1"}
+    assert not any(re.match(r"m\s*=", field, re.I) for row in rows for field in row)
+
+
+def test_counts_follow_the_plan(option):
+    _, record, rows = option
+    plan = layout.array_plan(record)
+    planned = Counter((p["role"], p["nx"]) for p in plan["placements"])
+    names = {"q1": "XQ1", "q2": "XQ2", "ql": "XQL", "dummy": "XQD"}
+    written = Counter((role, int(row[6].split("=")[1]))
+                      for role, prefix in names.items() for row in by_prefix(rows, prefix))
+    assert written == planned
+    assert len([row for row in rows if row[0].startswith("XQ")]) == len(plan["placements"])
+
+
+def test_pins_of_every_role(option):
+    _, _, rows = option
+    for prefix, pins in PINS.items():
+        assert all(row[1:5] == pins and row[5] == "npn13G2" for row in by_prefix(rows, prefix))
+
+    # every base and emitter off the core pair sits on VSS
+    for row in by_prefix(rows, "XQL") + by_prefix(rows, "XQD"):
+        assert row[2] == row[3] == "VSS"
+
+
+def test_names_unique_and_numbered(option):
+    _, _, rows = option
+    names = [row[0] for row in rows]
+    assert len(names) == len(set(names))
+    for prefix in PINS:
+        found = sorted(int(row[0].split("_")[1]) for row in by_prefix(rows, prefix))
+        assert found == list(range(1, len(found) + 1))
+
+
+def test_strings_unchanged_by_the_array(option):
+    _, _, rows = option
+    assert _chain(by_prefix(rows, "XR1"), "E2") == (["XR1_1", "XR1_2"], "E")
+    units, end = _chain(by_prefix(rows, "XR2"), "E")
+    assert (len(units), end) == (5, "VSS")
 
 
 def test_n4_k4_has_tile_corners(tmp_path):
@@ -127,6 +200,15 @@ def test_n4_k4_has_tile_corners(tmp_path):
     assert len(by_prefix(rows, "XQ1")) == 4
     assert len(by_prefix(rows, "XQ2")) == 16
     assert len(by_prefix(rows, "XQD")) == 4 * 4 + (8 * 8 - 6 * 6)
+
+
+def test_cell_name_from_the_record(tmp_path):
+    record = sized(n=8, k=9, off_units=63)
+    record["cell"] = "uvlo_core_k9"
+    text = netlist.write(record, tmp_path / "k9.spice").read_text()
+    assert re.findall(r"^\.subckt .*$", text, re.M) == [".subckt uvlo_core_k9 VIN C1 C2 VSS"]
+    assert re.findall(r"^\.ends.*$", text, re.M) == [".ends uvlo_core_k9"]
+    assert text.startswith("* uvlo_core_k9:")
 
 
 # ------------------------------------------------------------------------------
@@ -147,11 +229,23 @@ def test_garbled_record_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda r: r.pop("r2"),                               "missing 'r2'"),
-    (lambda r: r["resistor_unit"].update(w_um="2"),       "must be float"),
-    (lambda r: r["array"].update(n=6),                    "no tile pattern"),
-    (lambda r: r["array"].update(k=2),                    "not a square"),
-    (lambda r: r["r1"].update(units=0),                   "at least one unit"),
+    (lambda r: r.pop("r2"),                                           "missing 'r2'"),
+    (lambda r: r["resistor_unit"].update(w_um="2"),                   "must be float"),
+    (lambda r: r["array"].update(n=6),                                "no tile pattern"),
+    (lambda r: r["array"].update(k=2),                                "not a square"),
+    (lambda r: r["array"].update(k=0),                                "not a square"),
+    (lambda r: r["array"].update(nx=4),                               "Nx = 1 units"),
+    (lambda r: r["array"].update(layout="devices", nx=4, k=1),        "K must be 2"),
+    (lambda r: r["array"].update(layout="devices", n=11, nx=11, k=2), "outside Nx"),
+    (lambda r: r["array"].update(layout="devices", n=1, nx=1, k=2),   "outside Nx"),
+    (lambda r: r["array"].update(layout="devices", nx=1, k=4),        "need Nx = N"),
+    (lambda r: r["array"].update(layout="rows"),                      "not one of"),
+    (lambda r: r["array"].update(off_units=-1),                       "must not be negative"),
+    (lambda r: r["array"].pop("off_units"),                           "missing 'off_units'"),
+    (lambda r: r["array"].update(off_units="63"),                     "must be int"),
+    (lambda r: r["array"].pop("layout"),                              "missing 'layout'"),
+    (lambda r: r.update(cell="uvlo core"),                            "not a cell name"),
+    (lambda r: r["r1"].update(units=0),                               "at least one unit"),
 ])
 def test_incomplete_record_fails(tmp_path, change, words):
     bad = copy.deepcopy(sized())

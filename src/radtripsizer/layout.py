@@ -1,32 +1,22 @@
 # ------------------------------------------------------------------------------
-# layout.py    Layout of uvlo_core from the sizing record
+# layout.py    Layout of the core cell from the sizing record
 # ------------------------------------------------------------------------------
 import datetime
 import json
 import math
 import subprocess
+from fractions import Fraction
 from pathlib import Path
 
 import gdstk
 
 from radtripsizer import kit, tech
-from radtripsizer.record import RecordError, validate
+from radtripsizer.record import validate
 
 NPN_CELL  = "npn13G2"
 RES_CELL  = "rhigh"
 PCELLS    = Path(__file__).parent / "klayout" / "pcells.py"
 TIMESTAMP = datetime.datetime(2000, 1, 1)        # fixed, so equal records give equal files
-
-# tile patterns, rows listed from the bottom: C is Q1, Q is Q2, d a dummy
-TILES = {
-    4: ("dQd",
-        "QCQ",
-        "dQd"),
-    8: ("QQQ",
-        "QCQ",
-        "QQQ"),
-}
-ROLES = {"C": "q1", "Q": "q2", "d": "dummy"}
 
 # side columns of the resistor block, from the units outward: series links
 # between rows, then the string ends
@@ -41,34 +31,226 @@ class LayoutError(Exception):
 # Floorplan
 # ------------------------------------------------------------------------------
 
-def array_plan(record):
-    """Role of every npn13G2 unit: K tiles of the N pattern in a square, and a dummy ring."""
-    n = record["array"]["n"]
-    k = record["array"]["k"]
-    if n not in TILES:
-        raise RecordError(f"array: no tile pattern for N = {n} (4 or 8)")
-    side = math.isqrt(k) if k > 0 else 0
-    if side < 1 or side * side != k:
-        raise RecordError(f"array: K = {k} is not a square number of tiles")
+# tile patterns, rows listed from the bottom: C is Q1, Q is Q2, d a dummy
+TILES = {
+    4: ("dQd",
+        "QCQ",
+        "dQd"),
+    8: ("QQQ",
+        "QCQ",
+        "QQQ"),
+}
+ROLES      = {"C": "q1", "Q": "q2", "d": "dummy"}
+ROLE_ORDER = ("q1", "q2", "ql", "dummy")
 
-    units = 3 * side + 2
-    roles = {}
-    for col in range(units):
-        for row in range(units):
-            inner_col, inner_row = col - 1, row - 1
-            if 0 <= inner_col < 3 * side and 0 <= inner_row < 3 * side:
-                roles[col, row] = ROLES[TILES[n][inner_row % 3][inner_col % 3]]
-            else:
-                roles[col, row] = "dummy"
+# centre row of an odd K of Q2 devices, by slot offset from the grid centre:
+# the Q1 offsets sum to zero, and so do the Q2 offsets
+CENTRE_ROW = {-3: "q1", -2: "q2", -1: "q2", 0: "dummy", 1: "q1", 2: "q1", 3: "q2"}
 
-    counts = {role: sum(1 for value in roles.values() if value == role) for role in ROLES.values()}
-    if counts["q1"] != k or counts["q2"] != n * k:
-        raise RecordError("array: unit counts do not follow the tile pattern")
-    return {"units": units, "roles": roles, "counts": counts}
+
+def _nm(um):
+    return int(round(um * 1000))
+
+
+def npn_width(nx):
+    """Outline width of an npn13G2 of Nx emitters, um."""
+    return tech.snap(tech.NPN_OUTLINE[0] + (nx - 1) * tech.NPN_FINGER)
 
 
 def _split(total, parts):
     return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
+
+
+def _tile_grid(n, k):
+    """Rows of (role, nx, x) from the bottom, x in nm from the left of the grid."""
+    side = math.isqrt(k)
+    unit = _nm(tech.NPN_OUTLINE[0])
+    rows = []
+    for row in range(3 * side):
+        pattern = TILES[n][row % 3]
+        rows.append([(ROLES[pattern[col % 3]], 1, col * unit) for col in range(3 * side)])
+    return rows, [("dummy", 1, col * unit) for col in range(3 * side)], 3 * side * unit
+
+
+def _device_shape(n, k):
+    """Rows and columns of device slots: enough pairs, and the outline nearest a square."""
+    slot = _nm(npn_width(n))
+    height = _nm(tech.NPN_OUTLINE[1])
+    best = None
+    for rows in range(1, 2 * k + 2):
+        for cols in range(1, 2 * k + 8):
+            if k % 2:
+                if rows % 2 == 0 or cols % 2 == 0 or cols < len(CENTRE_ROW):
+                    continue
+                if (rows * cols - len(CENTRE_ROW)) // 2 < k - 3:
+                    continue
+            elif (rows + cols) % 2 or (rows * cols) // 2 < k:
+                continue
+            key = (max(cols * slot, rows * height), rows * cols, rows)
+            if best is None or key < best[0]:
+                best = (key, rows, cols)
+    return best[1], best[2]
+
+
+def _device_roles(rows, cols, k, slot, height):
+    """Role of every slot, point-symmetric in pairs about the grid centre."""
+    roles = {}
+    if k % 2:
+        for offset, role in CENTRE_ROW.items():
+            roles[rows // 2, cols // 2 + offset] = role
+
+    # pairs of slots that a half turn about the centre exchanges, nearest first
+    def distance(place):
+        row, col = place
+        return ((2 * col - cols + 1) * slot) ** 2 + ((2 * row - rows + 1) * height) ** 2
+
+    pairs = []
+    for row in range(rows):
+        for col in range(cols):
+            place, mirror = (row, col), (rows - 1 - row, cols - 1 - col)
+            if place in roles or place > mirror:
+                continue
+            if place == mirror:
+                roles[place] = "dummy"
+                continue
+            pairs.append((place, mirror))
+    pairs.sort(key=lambda pair: (distance(pair[0]), pair[0]))
+
+    # checkerboard: Q1 pairs on one parity and Q2 pairs on the other where the
+    # counts allow; the parity that keeps the active slots nearest the centre wins
+    quota = (k - 3 * (k % 2)) // 2
+    best = None
+    for parity in (0, 1):
+        chosen, left = {}, []
+        counts = {"q1": 0, "q2": 0}
+        for pair in pairs:
+            role = "q1" if sum(pair[0]) % 2 == parity else "q2"
+            if counts[role] < quota:
+                chosen[pair] = role
+                counts[role] += 1
+            else:
+                left.append(pair)
+        for pair in left:
+            role = "q1" if counts["q1"] < quota else "q2" if counts["q2"] < quota else None
+            if role:
+                chosen[pair] = role
+                counts[role] += 1
+        score = sum(distance(pair[0]) for pair in chosen)
+        if best is None or score < best[0]:
+            best = (score, chosen)
+
+    for pair in pairs:
+        role = best[1].get(pair, "dummy")
+        roles[pair[0]] = roles[pair[1]] = role
+    return roles
+
+
+def _device_grid(n, k):
+    """Rows of (role, nx, x): a Q2 device fills its slot, a Q1 unit sits centred in it."""
+    rows, cols = _device_shape(n, k)
+    slot = _nm(npn_width(n))
+    unit = _nm(tech.NPN_OUTLINE[0])
+    roles = _device_roles(rows, cols, k, slot, _nm(tech.NPN_OUTLINE[1]))
+    grid = []
+    for row in range(rows):
+        items = []
+        for col in range(cols):
+            role = roles[row, col]
+            if role == "q1":
+                items.append(("q1", 1, col * slot + (slot - unit) // 2))
+            else:
+                items.append((role, n, col * slot))
+        grid.append(items)
+    return grid, [("dummy", n, col * slot) for col in range(cols)], cols * slot
+
+
+def _off_bands(off_units, width):
+    """Rows of QL units below and above the grid, nearest the grid first on each side."""
+    if off_units == 0:
+        return [], []
+    unit = _nm(tech.NPN_OUTLINE[0])
+    per_row = width // unit
+    count = -(-off_units // per_row)
+    lead = (width - per_row * unit) // 2
+
+    # bands alternate below and above, so the larger counts of the split sit nearest the grid
+    below, above = [], []
+    for index, units in enumerate(_split(off_units, count)):
+        start = (per_row - units) // 2
+        row = [("ql" if start <= slot < start + units else "dummy", 1, lead + slot * unit)
+               for slot in range(per_row)]
+        (below if index % 2 == 0 else above).append(row)
+    return below[::-1], above
+
+
+def array_plan(record):
+    """Every npn13G2 of the core: role, Nx and outline corner, plus the empty gaps."""
+    validate(record)
+    array = record["array"]
+    n, k, off = array["n"], array["k"], array["off_units"]
+    if array["layout"] == "tiles":
+        grid, ring, width = _tile_grid(n, k)
+    else:
+        grid, ring, width = _device_grid(n, k)
+    below, above = _off_bands(off, width)
+
+    # a ring of dummy units around the grid and its bands
+    unit = _nm(tech.NPN_OUTLINE[0])
+    height = _nm(tech.NPN_OUTLINE[1])
+    rows = [ring] + below + grid + above + [ring]
+    total = width + 2 * unit
+    placements, gaps = [], []
+    for index, items in enumerate(rows):
+        y = index * height
+        row = [("dummy", 1, 0)] + [(role, nx, unit + x) for role, nx, x in items]
+        row.append(("dummy", 1, unit + width))
+        edge = 0
+        for role, nx, x in row:
+            if x > edge:
+                gaps.append((edge / 1000, y / 1000, x / 1000, (y + height) / 1000))
+            elif x < edge:
+                raise LayoutError(f"array: devices overlap in row {index}")
+            placements.append({"role": role, "nx": nx, "x": x / 1000, "y": y / 1000,
+                               "row": index})
+            edge = x + _nm(npn_width(nx))
+        if edge != total:
+            raise LayoutError(f"array: row {index} is {edge} nm wide, not {total}")
+
+    counts = {role: sum(1 for p in placements if p["role"] == role) for role in ROLE_ORDER}
+    q2 = n * k if array["layout"] == "tiles" else k
+    if counts["q1"] != k or counts["q2"] != q2 or counts["ql"] != off:
+        raise LayoutError(f"array: {counts} do not follow K = {k}, N = {n}")
+    plan = {"layout": array["layout"], "width": total / 1000,
+            "height": len(rows) * height / 1000, "rows": len(rows),
+            "placements": placements, "gaps": gaps, "counts": counts}
+    first, second = emitter_centroid(plan, "q1"), emitter_centroid(plan, "q2")
+    if first != second:
+        raise LayoutError(f"array: Q1 centroid {first} differs from Q2 centroid {second}")
+    return plan
+
+
+def emitters(placement):
+    """Centres of a placement's emitter windows, in nm from the array corner."""
+    x = _nm(placement["x"] + tech.NPN_EMITTER[0])
+    y = _nm(placement["y"] + tech.NPN_EMITTER[1])
+    pitch = _nm(tech.NPN_FINGER)
+    return [(x + index * pitch, y) for index in range(placement["nx"])]
+
+
+def emitter_centroid(plan, role):
+    """Mean emitter window centre of one role, as exact fractions of a nm."""
+    points = [point for p in plan["placements"] if p["role"] == role for point in emitters(p)]
+    return (Fraction(sum(x for x, _ in points), len(points)),
+            Fraction(sum(y for _, y in points), len(points)))
+
+
+def array_box(record):
+    """Outer box of the array's guard ring from tech values alone, without KLayout."""
+    plan = array_plan(record)
+    margin = 2 * (tech.GUARD_GAP + tech.TIE_WIDTH)
+    width = tech.snap(plan["width"] + margin)
+    height = tech.snap(plan["height"] + margin)
+    return {"width_um": width, "height_um": height, "area_um2": round(width * height, 4)}
 
 
 def _interleave(first, second):
@@ -76,12 +258,6 @@ def _interleave(first, second):
     slots = first + second
     chosen = {math.floor((index + 0.5) * slots / first) for index in range(first)}
     return ["r1" if slot in chosen else "r2" for slot in range(slots)]
-
-
-def _array_extent(units):
-    width = units * tech.NPN_OUTLINE[0] + 2 * (tech.GUARD_GAP + tech.TIE_WIDTH)
-    height = units * tech.NPN_OUTLINE[1] + 2 * (tech.GUARD_GAP + tech.TIE_WIDTH)
-    return width, height
 
 
 def _resistor_extent(record, row_units, rows):
@@ -100,10 +276,11 @@ def _row_pitch(record):
 
 def resistor_plan(record):
     """Rows of rhigh units, top row first: a dummy at each end, R1 and R2 interleaved."""
+    validate(record)
     r1 = record["r1"]["units"]
     r2 = record["r2"]["units"]
-    units = array_plan(record)["units"]
-    array_width, array_height = _array_extent(units)
+    box = array_box(record)
+    array_width, array_height = box["width_um"], box["height_um"]
 
     # every row holds both strings, so a string never skips a row
     best = None
@@ -130,7 +307,11 @@ def _um(value):
     return f"{text}u"
 
 
-def draw_pcells(record, work_dir):
+def npn_name(nx):
+    return NPN_CELL if nx == 1 else f"{NPN_CELL}_nx{nx}"
+
+
+def draw_pcells(record, work_dir, nxs=(1,)):
     """Draw each distinct PCell once with KLayout; returns the GDS path."""
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -139,14 +320,14 @@ def draw_pcells(record, work_dir):
         output.unlink()
 
     unit = record["resistor_unit"]
+    cells = [{"name": npn_name(nx), "pcell": tech.NPN_PCELL, "params": {"Nx": str(nx)}}
+             for nx in sorted(set(nxs))]
+    cells.append({"name": RES_CELL, "pcell": tech.RES_PCELL,
+                  "params": {"w": _um(unit["w_um"]), "l": _um(unit["l_um"]), "b": "0"}})
     job = {
         "library": tech.PCELL_LIBRARY,
         "output":  str(output.resolve()),
-        "cells": [
-            {"name": NPN_CELL, "pcell": tech.NPN_PCELL, "params": {"Nx": "1"}},
-            {"name": RES_CELL, "pcell": tech.RES_PCELL,
-             "params": {"w": _um(unit["w_um"]), "l": _um(unit["l_um"]), "b": "0"}},
-        ],
+        "cells":   cells,
     }
     job_path = work_dir / "pcells.json"
     job_path.write_text(json.dumps(job, indent=2) + "\n")
@@ -181,13 +362,28 @@ def _holding(cell, layer, point):
     raise LayoutError(f"{cell.name}: no shape on {layer} under {point}")
 
 
-def npn_geometry(cell):
-    """Outline, terminals and substrate ring of the npn13G2 unit, as its PCell drew them."""
+def _union(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def npn_geometry(cell, nx=1):
+    """Outline, terminals and substrate ring of an npn13G2 of `nx` emitters, as drawn."""
     outline = _box(cell)
     width, height = outline[2] - outline[0], outline[3] - outline[1]
-    if abs(width - tech.NPN_OUTLINE[0]) > 1e-3 or abs(height - tech.NPN_OUTLINE[1]) > 1e-3:
+    if abs(width - npn_width(nx)) > 1e-3 or abs(height - tech.NPN_OUTLINE[1]) > 1e-3:
         raise LayoutError(f"{cell.name}: outline {width:.3f} x {height:.3f} um, "
-                          f"not {tech.NPN_OUTLINE[0]} x {tech.NPN_OUTLINE[1]}")
+                          f"not {npn_width(nx)} x {tech.NPN_OUTLINE[1]} for Nx = {nx}")
+
+    # emitter windows where the floorplan puts them, in one row at the finger pitch
+    windows = sorted(_box(p) for p in _shapes(cell, tech.EMWIND))
+    centres = [((w[0] + w[2]) / 2, (w[1] + w[3]) / 2) for w in windows]
+    expected = [(outline[0] + tech.NPN_EMITTER[0] + index * tech.NPN_FINGER,
+                 outline[1] + tech.NPN_EMITTER[1]) for index in range(nx)]
+    if len(centres) != nx or any(abs(a - c) > 1e-3 or abs(b - d) > 1e-3
+                                 for (a, b), (c, d) in zip(centres, expected)):
+        raise LayoutError(f"{cell.name}: emitter windows at {centres}, not {expected}")
+
     labels = {label.text: label.origin for label in cell.labels
               if (label.layer, label.texttype) == tech.TEXT}
     for name in ("C", "B", "E"):
@@ -204,10 +400,11 @@ def npn_geometry(cell):
         raise LayoutError(f"{cell.name}: substrate ring is not one closed loop")
 
     return {
+        "nx":         nx,
         "outline":    outline,
         "collector":  _holding(cell, tech.METAL1, labels["C"]),
         "base":       _holding(cell, tech.METAL1, labels["B"]),
-        "emitter_m1": _holding(cell, tech.METAL1, labels["E"]),
+        "emitter_m1": _union([_holding(cell, tech.METAL1, centre) for centre in centres]),
         "emitter":    _holding(cell, tech.METAL2, labels["E"]),
         "ring_outer": outer,
         "ring_inner": holes[0],
@@ -271,9 +468,14 @@ class Canvas:
             self.square(tech.VIAS[level], x, y, tech.VIA_SIZE)
 
     def label(self, text, metal, x, y, half):
+        """Port: a pin shape and its text."""
         layer, _ = metal
         self.rect((layer, tech.PIN_DATATYPE), x - half, y - half, x + half, y + half)
-        self.cell.add(gdstk.Label(text, (tech.snap(x), tech.snap(y)), layer=layer,
+        self.name(text, metal, x, y)
+
+    def name(self, text, metal, x, y):
+        """Net name: text on the metal's text datatype alone."""
+        self.cell.add(gdstk.Label(text, (tech.snap(x), tech.snap(y)), layer=metal[0],
                                   texttype=tech.TEXT_DATATYPE))
 
 
@@ -326,69 +528,110 @@ def _unit_ties(canvas, unit, ox, oy):
     _contact_loop(canvas, (ox + centre[0], oy + centre[1], ox + centre[2], oy + centre[3]))
 
 
-def _array_tracks(unit):
-    """Track heights in a unit's frame: collectors and VIN on Metal2, emitters on Metal3."""
-    c1 = unit["collector"][3] + tech.TERMINAL_CLEARANCE + tech.WIRE / 2
-    c2 = c1 + tech.WIRE + tech.TRACK_GAP
-    vin = unit["base"][1] - tech.TERMINAL_CLEARANCE - tech.WIRE / 2
-    middle = (unit["emitter"][1] + unit["emitter"][3]) / 2
+def _array_tracks(units):
+    """Track heights above a row's bottom: collectors and VIN on Metal2, emitters on Metal3."""
+    # every device of a row shares the tracks, so they clear the tallest collector
+    # and the lowest base of every PCell drawn
+    bottom = {nx: unit["outline"][1] for nx, unit in units.items()}
+    collector = max(unit["collector"][3] - bottom[nx] for nx, unit in units.items())
+    base = min(unit["base"][1] - bottom[nx] for nx, unit in units.items())
+    first = units[min(units)]
+    middle = (first["emitter"][1] + first["emitter"][3]) / 2 - bottom[min(units)]
+
+    c1 = collector + tech.TERMINAL_CLEARANCE + tech.WIRE / 2
     offset = (tech.WIRE + tech.TRACK_GAP) / 2
-    return {"C1": tech.snap(c1), "C2": tech.snap(c2), "VIN": tech.snap(vin),
-            "E": tech.snap(middle - offset), "E2": tech.snap(middle + offset)}
+    tracks = {"C1": tech.snap(c1), "C2": tech.snap(c1 + tech.WIRE + tech.TRACK_GAP),
+              "VIN": tech.snap(base - tech.TERMINAL_CLEARANCE - tech.WIRE / 2),
+              "E": tech.snap(middle - offset), "E2": tech.snap(middle + offset)}
+
+    # each emitter strip must hold the via pads of both emitter tracks
+    for nx, unit in units.items():
+        low, high = unit["emitter"][1] - bottom[nx], unit["emitter"][3] - bottom[nx]
+        if low > tracks["E"] - tech.PAD / 2 or high < tracks["E2"] + tech.PAD / 2:
+            raise LayoutError(f"Nx = {nx}: emitter strip {low}..{high} um misses its tracks")
+    return tracks
 
 
-def draw_array(canvas, plan, npn_cell, unit):
-    """Units, their ties and terminal stubs; returns the outline and each row's track starts."""
-    pitch_x, pitch_y = tech.NPN_OUTLINE
-    outline = unit["outline"]
-    tracks = _array_tracks(unit)
-    nets = {"q1": {"C": "C1", "E": "E"}, "q2": {"C": "C2", "E": "E2"}}
+# terminal nets of each role: collector, base, emitter
+NETS = {
+    "q1": ("C1", "VIN", "E"),
+    "q2": ("C2", "VIN", "E2"),
+    "ql": ("C1", "VSS", "VSS"),
+}
+
+
+def _tie_terminals(canvas, unit, ox, oy, collector_too):
+    """Base and emitter (and the collector too for a dummy) joined on Metal1 to the unit's tie."""
+    collector, base, emitter = unit["collector"], unit["base"], unit["emitter_m1"]
+    if collector_too:
+        x0 = min(collector[0], base[0], emitter[0])
+        x1 = max(collector[2], base[2], emitter[2])
+        canvas.rect(tech.METAL1, ox + x0, oy + base[1], ox + x1, oy + collector[3])
+    else:
+        x0 = emitter[0]
+        canvas.rect(tech.METAL1, ox + emitter[0], oy + base[1], ox + emitter[2], oy + emitter[3])
+    middle = (emitter[1] + emitter[3]) / 2
+    canvas.rect(tech.METAL1, ox + unit["ring_inner"][0] - tech.OVERLAP,
+                oy + middle - tech.WIRE / 2, ox + x0, oy + middle + tech.WIRE / 2)
+
+
+def draw_array(canvas, plan, cells, units):
+    """Devices, ties, terminal stubs and gap fill; returns the outline and each row's tracks."""
+    tracks = _array_tracks(units)
     row_nets = {}
 
-    for (col, row), role in sorted(plan["roles"].items()):
-        ox = col * pitch_x - outline[0]
-        oy = row * pitch_y - outline[1]
-        canvas.cell.add(gdstk.Reference(npn_cell, (ox, oy)))
+    for placement in plan["placements"]:
+        unit = units[placement["nx"]]
+        role = placement["role"]
+        outline = unit["outline"]
+        ox = placement["x"] - outline[0]
+        oy = placement["y"] - outline[1]
+        canvas.cell.add(gdstk.Reference(cells[placement["nx"]], (ox, oy)))
         _unit_ties(canvas, unit, ox, oy)
-        collector, base, emitter = unit["collector"], unit["base"], unit["emitter"]
 
         if role == "dummy":
-            # every terminal joined on Metal1 and strapped to the unit's own tie
-            x0 = min(collector[0], base[0], unit["emitter_m1"][0])
-            x1 = max(collector[2], base[2], unit["emitter_m1"][2])
-            canvas.rect(tech.METAL1, ox + x0, oy + base[1], ox + x1, oy + collector[3])
-            middle = (unit["emitter_m1"][1] + unit["emitter_m1"][3]) / 2
-            canvas.rect(tech.METAL1, ox + unit["ring_inner"][0] - tech.OVERLAP,
-                        oy + middle - tech.WIRE / 2, ox + x0, oy + middle + tech.WIRE / 2)
+            _tie_terminals(canvas, unit, ox, oy, collector_too=True)
             continue
+        if role == "ql":
+            _tie_terminals(canvas, unit, ox, oy, collector_too=False)
 
-        net_c, net_e = nets[role]["C"], nets[role]["E"]
-        used = row_nets.setdefault(row, {})
+        net_c, net_b, net_e = NETS[role]
+        used = row_nets.setdefault(placement["row"], {})
+        collector, base, emitter = unit["collector"], unit["base"], unit["emitter"]
         cx = ox + (collector[0] + collector[2]) / 2
         bx = ox + (base[0] + base[2]) / 2
         ex = ox + (emitter[0] + emitter[2]) / 2
+        stubs = []
 
-        # collector and base stubs on Metal1 up to their Metal2 tracks
-        yc = oy + tracks[net_c]
+        # collector stub on Metal1 up to its Metal2 track
+        yc = placement["y"] + tracks[net_c]
         canvas.rect(tech.METAL1, cx - tech.WIRE_M1 / 2, oy + collector[1],
                     cx + tech.WIRE_M1 / 2, yc + tech.PAD / 2)
         canvas.stack(cx, yc, 0, 1)
-        yb = oy + tracks["VIN"]
-        canvas.rect(tech.METAL1, bx - tech.WIRE_M1 / 2, yb - tech.PAD / 2,
-                    bx + tech.WIRE_M1 / 2, oy + base[3])
-        canvas.stack(bx, yb, 0, 1)
+        stubs.append((net_c, cx, yc))
 
-        # emitter pad straight up to its Metal3 track
-        ye = oy + tracks[net_e]
-        canvas.stack(ex, ye, 1, 2)
+        # base stub down to VIN, emitter pad straight up to its Metal3 track
+        if net_b == "VIN":
+            yb = placement["y"] + tracks["VIN"]
+            canvas.rect(tech.METAL1, bx - tech.WIRE_M1 / 2, yb - tech.PAD / 2,
+                        bx + tech.WIRE_M1 / 2, oy + base[3])
+            canvas.stack(bx, yb, 0, 1)
+            stubs.append(("VIN", bx, yb))
+        if net_e in ("E", "E2"):
+            ye = placement["y"] + tracks[net_e]
+            canvas.stack(ex, ye, 1, 2)
+            stubs.append((net_e, ex, ye))
 
-        for net, x, y in ((net_c, cx, yc), ("VIN", bx, yb), (net_e, ex, ye)):
+        for net, x, y in stubs:
             start = used.get(net, (x, y))
             used[net] = (min(start[0], x), y)
 
-    width = plan["units"] * pitch_x
-    height = plan["units"] * pitch_y
-    return (0.0, 0.0, width, height), row_nets
+    # gaps beside narrower devices: pSD and Metal1 across, so implant and tie metal run on
+    for gap in plan["gaps"]:
+        canvas.rect(tech.PSD, *gap)
+        canvas.rect(tech.METAL1, *gap)
+
+    return (0.0, 0.0, plan["width"], plan["height"]), row_nets
 
 
 # ------------------------------------------------------------------------------
@@ -543,24 +786,26 @@ def draw_resistors(canvas, record, plan, res_cell, res, left, top):
 # ------------------------------------------------------------------------------
 
 def build(record, gds_path, work_dir):
-    """Draw uvlo_core from the record into `gds_path`; returns the path."""
+    """Draw the core cell of the record into `gds_path`; returns the path."""
     validate(record)
     array = array_plan(record)
     strings = resistor_plan(record)
 
-    pcells = gdstk.read_gds(draw_pcells(record, work_dir))
+    nxs = sorted({placement["nx"] for placement in array["placements"]})
+    pcells = gdstk.read_gds(draw_pcells(record, work_dir, nxs))
     cells = {cell.name: cell for cell in pcells.cells}
-    for name in (NPN_CELL, RES_CELL):
+    for name in [npn_name(nx) for nx in nxs] + [RES_CELL]:
         if name not in cells:
             raise LayoutError(f"{name} missing from the PCell GDS")
-    npn = npn_geometry(cells[NPN_CELL])
+    npn_cells = {nx: cells[npn_name(nx)] for nx in nxs}
+    units = {nx: npn_geometry(cell, nx) for nx, cell in npn_cells.items()}
     res = res_geometry(cells[RES_CELL], record)
 
     top = gdstk.Cell(record["cell"])
     canvas = Canvas(top)
 
     # array and its guard ring
-    outline, row_nets = draw_array(canvas, array, cells[NPN_CELL], npn)
+    outline, row_nets = draw_array(canvas, array, npn_cells, units)
     guard_inner = _grow(outline, tech.GUARD_GAP)
     guard = tie_ring(canvas, guard_inner)
     canvas.ring(tech.METAL1, guard, outline)
@@ -619,9 +864,13 @@ def build(record, gds_path, work_dir):
     canvas.label("VSS", tech.METAL1, guard[0] + tech.TIE_WIDTH / 2,
                  (guard[1] + guard[3]) / 2, tech.PIN / 2)
 
+    # emitter net names on their spines, text only, so they name nets and add no port
+    for net in ("E", "E2"):
+        canvas.name(net, tech.METAL5, spine_x[net], (min(spans[net]) + max(spans[net])) / 2)
+
     # output
     library = gdstk.Library("radtripsizer", unit=tech.UNIT, precision=tech.PRECISION)
-    library.add(top, cells[NPN_CELL], cells[RES_CELL])
+    library.add(top, *npn_cells.values(), cells[RES_CELL])
     gds_path = Path(gds_path)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(gds_path, timestamp=TIMESTAMP)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# netlist.py    SPICE netlist of uvlo_core from the sizing record
+# netlist.py    SPICE netlist of the core cell from the sizing record
 # ------------------------------------------------------------------------------
 from pathlib import Path
 
@@ -11,6 +11,15 @@ PORTS = ("VIN", "C1", "C2", "VSS")
 # kit subcircuits as the kit's xschem symbols write them: pins c b e bn, and 1 2 bn
 NPN = "npn13G2"
 RES = "rhigh"
+
+# npn13G2 pins c b e bn of each role, and the instance prefix
+PINS = {
+    "q1":    "C1 VIN E VSS",
+    "q2":    "C2 VIN E2 VSS",
+    "ql":    "C1 VSS VSS VSS",
+    "dummy": "VSS VSS VSS VSS",
+}
+NAMES = {"q1": "XQ1", "q2": "XQ2", "ql": "XQL", "dummy": "XQD"}
 
 
 def _metres(um):
@@ -28,7 +37,7 @@ def rhigh_string(name, units, w_um, l_um, start, end, body):
 
 
 def lines(record):
-    """Netlist text of uvlo_core, one list entry a line."""
+    """Netlist text of the core cell, one list entry a line."""
     validate(record)
     array = layout.array_plan(record)
     strings = layout.resistor_plan(record)
@@ -46,18 +55,14 @@ def lines(record):
         f".subckt {cell} {' '.join(PORTS)}",
     ]
 
-    # npn13G2 units: Q1 to E, Q2 to E2, dummies wholly on VSS
-    counts = {"q1": 0, "q2": 0, "dummy": 0}
-    pins = {"q1": "C1 VIN E VSS", "q2": "C2 VIN E2 VSS", "dummy": "VSS VSS VSS VSS"}
-    names = {"q1": "XQ1", "q2": "XQ2", "dummy": "XQD"}
-    places = sorted(array["roles"], key=lambda place: (place[1], place[0]))
-    for role in ("q1", "q2", "dummy"):
+    # npn13G2 devices in plan order: Q1 to E, Q2 to E2, off units held off, dummies on VSS
+    for role in layout.ROLE_ORDER:
+        placements = [p for p in array["placements"] if p["role"] == role]
+        if not placements:
+            continue
         out.append("")
-        for place in places:
-            if array["roles"][place] != role:
-                continue
-            counts[role] += 1
-            out.append(f"{names[role]}_{counts[role]} {pins[role]} {NPN} Nx=1")
+        for index, placement in enumerate(sorted(placements, key=lambda p: (p["y"], p["x"]))):
+            out.append(f"{NAMES[role]}_{index + 1} {PINS[role]} {NPN} Nx={placement['nx']}")
 
     # R1 from E2 to E, R2 from E to VSS, in series of single units
     for string, first, last in (("R1", "E2", "E"), ("R2", "E", "VSS")):

@@ -29,13 +29,18 @@ METAL2     = (10, 0)
 SALBLOCK   = (28, 0)
 VIA2       = (29, 0)
 METAL3     = (30, 0)
+EMWIND     = (33, 0)
 VIA3       = (49, 0)
 METAL4     = (50, 0)
 TEXT       = (63, 0)
 VIA4       = (66, 0)
 METAL5     = (67, 0)
 EXTBLOCK   = (111, 0)
+TOPVIA1    = (125, 0)
+TOPMETAL1  = (126, 0)
 POLYRES    = (128, 0)
+TOPVIA2    = (133, 0)
+TOPMETAL2  = (134, 0)
 
 # port shapes and labels: the kit's LVS reads text on datatype 25,
 # Magic reads datatype 2 as a port and 25 as a net name
@@ -72,6 +77,8 @@ LU_TIE_DISTANCE = 20.0    # LU.b, N+ Activ in PWell to the nearest substrate tie
 PCELL_LIBRARY = "SG13_dev"
 NPN_PCELL     = "npn13G2"
 NPN_OUTLINE   = (6.7, 7.11)                 # abutment outline of an Nx = 1 unit
+NPN_FINGER    = 1.85                        # emitter pitch, and the outline's growth per finger
+NPN_EMITTER   = (3.35, 3.33)                # first emitter centre from the outline's corner
 RES_PCELL     = "rhigh"
 
 # ------------------------------------------------------------------------------
