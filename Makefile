@@ -12,35 +12,60 @@ TOOL    := PYTHONPATH=src $(PY) -m radtripsizer
 export PDK             := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: uvlo cells gds test signoff venv clean
+.PHONY: uvlo cells gds geometry arrays test signoff venv clean
 
 # ------------------------------------------------------------------------------
-# Main job: characterise, size, write the netlist and the layout
+# Core cells and the specification that sizes each
 # ------------------------------------------------------------------------------
 
-RECORD  := $(BUILD)/cells/uvlo_core.sizing.json
-SIZING  := $(wildcard src/radtripsizer/*.py src/radtripsizer/decks/*.sp)
+CELLS := uvlo_core uvlo_core_k9
+
+SPEC_uvlo_core    := $(SPEC)
+SPEC_uvlo_core_k9 := specs/uvlo_k9.toml
+
+RECORDS := $(CELLS:%=$(BUILD)/cells/%.sizing.json)
+GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
+SIZING  := $(wildcard src/radtripsizer/decks/*.sp) \
+           $(foreach module,spec record kit ngspice vbe equations sizing netlist, \
+                     src/radtripsizer/$(module).py)
+
+# ------------------------------------------------------------------------------
+# Main job: characterise, size, write the netlists and the layouts
+# ------------------------------------------------------------------------------
 
 uvlo: venv
-	$(TOOL) all $(SPEC) --build $(BUILD)
-	cp $(RECORD) $(BUILD)/cells/uvlo_core.spice cells/
+	$(foreach cell,$(CELLS),$(TOOL) all $(SPEC_$(cell)) --build $(BUILD) &&) true
+	cp $(RECORDS) $(CELLS:%=$(BUILD)/cells/%.spice) cells/
 
 # the record is the one input of the netlist and the layout
-$(RECORD): $(SPEC) $(SIZING) | venv
-	$(TOOL) size $(SPEC) --build $(BUILD)
+.SECONDEXPANSION:
+$(BUILD)/cells/%.sizing.json: $$(SPEC_$$*) $(SIZING) | venv
+	$(TOOL) size $(SPEC_$*) --build $(BUILD)
 
-cells: $(RECORD)
-	$(TOOL) netlist $(SPEC) --build $(BUILD)
+$(BUILD)/gds/%.gds: | $(BUILD)/cells/%.sizing.json
+	$(TOOL) layout $(SPEC_$*) --build $(BUILD)
 
-gds: $(RECORD)
-	$(TOOL) layout $(SPEC) --build $(BUILD)
+cells: $(RECORDS)
+	$(foreach cell,$(CELLS),$(TOOL) netlist $(SPEC_$(cell)) --build $(BUILD) &&) true
+
+gds: $(RECORDS)
+	$(foreach cell,$(CELLS),$(TOOL) layout $(SPEC_$(cell)) --build $(BUILD) &&) true
+
+# centroid and guard-ring proofs on every built array
+geometry: | $(GDS)
+	PYTHONPATH=src $(PY) -m radtripsizer.geometry $(GDS)
+
+# instances, area and ramp time of each array option, outside CI
+arrays: venv
+	PYTHONPATH=src $(PY) -m radtripsizer.arrays $(SPEC) --build $(BUILD)/arrays
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test: venv
-	$(TOOL) all $(SPEC) --build $(BUILD)
+	$(foreach cell,$(CELLS),$(TOOL) all $(SPEC_$(cell)) --build $(BUILD) &&) true
+	PYTHONPATH=src $(PY) -m radtripsizer.geometry $(GDS)
 	PYTHONPATH=src $(PY) -m pytest -q
 
 signoff: venv

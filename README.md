@@ -14,12 +14,20 @@ before it runs.
 
 | Command     | What it does                                                                      |
 |-------------|-----------------------------------------------------------------------------------|
-| `make uvlo` | Runs the tool on the default specification `specs/uvlo.toml` and installs the generated record and netlist in `cells/` |
-| `make test` | Builds every netlist and layout from source into `build/` and passes the tests     |
+| `make uvlo` | Runs the tool on the default specification `specs/uvlo.toml` and on the tiled core of `specs/uvlo_k9.toml`, and installs the generated records and netlists in `cells/` |
+| `make test` | Builds every netlist and layout from source into `build/`, runs the geometry proofs on every layout and passes the tests |
 
 `make signoff` runs `signoff run signoff/uvlo.toml` and prints its wall time.
-`.ci/run` installs the system packages it needs, calls `make test`, runs the
-sign-off whole and prints `signoff/pending`.
+`make geometry` runs the centroid and guard-ring proofs on the built layouts.
+`make arrays` measures the array options (outside CI). `.ci/run` installs the
+system packages it needs, calls `make test`, runs the sign-off whole and
+prints `signoff/pending`.
+
+Two core cells are signed off. `uvlo_core` is one tile of the N = 4 pattern
+(K = 1) and is the cheap cell that the block will use until the sizing study
+sets K and N. `uvlo_core_k9` is nine tiles of the N = 8 pattern with 63 off
+units on Q1's collector, which shows that a tiled array passes DRC, LVS and
+both proofs.
 
 ## 2 Tools
 
@@ -46,10 +54,18 @@ default `build`).
 | Command                            | Output                                             |
 |------------------------------------|----------------------------------------------------|
 | `radtripsizer check SPEC`          | Reads and checks the specification                  |
-| `radtripsizer size SPEC`           | `build/cells/uvlo_core.sizing.json`                 |
-| `radtripsizer netlist SPEC`        | `build/cells/uvlo_core.spice` from the record       |
-| `radtripsizer layout SPEC`         | `build/gds/uvlo_core.gds` from the record           |
+| `radtripsizer size SPEC`           | `build/cells/CELL.sizing.json`                      |
+| `radtripsizer netlist SPEC`        | `build/cells/CELL.spice` from the record            |
+| `radtripsizer layout SPEC`         | `build/gds/CELL.gds` from the record                |
 | `radtripsizer all SPEC`            | All of the above                                    |
+| `python -m radtripsizer.geometry GDS ...` | Centroid and guard-ring proofs of each layout |
+| `python -m radtripsizer.arrays SPEC` | Instances, area and ramp time of each array option |
+
+CELL is the core cell that the specification names (`core.cell`, by default
+the block name with `_core`). The `[core]` table also chooses the array
+(`array = "tiles"` for K tiles of the N = 4 or N = 8 pattern, or `"devices"`
+for K Q1 units with K Q2 devices of Nx = N) and whether off units balance the
+collector-substrate leakage (`leakage_balance`).
 
 A bad specification (garbled TOML, an unknown key, a trip outside the supply
 range, a kit other than ihp-sg13g2) stops the tool with a one-line error that
@@ -64,6 +80,7 @@ names the field, before anything in the build folder is touched. Run it as
 | `specs/`           | Trip specifications                                                  |
 | `src/radtripsizer` | The tool                                                             |
 | `cells/`           | Generated sizing records and netlists, committed with their generator |
+| `doc/`             | Design review cases and the array options study                      |
 | `signoff/`         | Sign-off configuration, the locked specification table and the pending list |
 | `tests/`           | pytest cases (`tests/cases/`), fixtures and planted faults (`tests/faults/`) |
 | `build/`           | Everything built: GDS, run folders, sign-off logs (never committed)  |
