@@ -11,7 +11,7 @@ from pathlib import Path
 import gdstk
 
 from radtripsizer import kit, tech
-from radtripsizer.record import validate
+from radtripsizer.record import q2_devices, validate
 
 NPN_CELL  = "npn13G2"
 RES_CELL  = "rhigh"
@@ -217,7 +217,7 @@ def array_plan(record):
             raise LayoutError(f"array: row {index} is {edge} nm wide, not {total}")
 
     counts = {role: sum(1 for p in placements if p["role"] == role) for role in ROLE_ORDER}
-    q2 = n * k if array["layout"] == "tiles" else k
+    q2, _ = q2_devices(array["layout"], n, k)
     if counts["q1"] != k or counts["q2"] != q2 or counts["ql"] != off:
         raise LayoutError(f"array: {counts} do not follow K = {k}, N = {n}")
     plan = {"layout": array["layout"], "width": total / 1000,

@@ -29,6 +29,13 @@ UNIT_FIELDS     = {"w_um": float, "l_um": float, "r_ohm": float}
 STRING_FIELDS   = {"units": int, "r_ohm": float}
 
 
+def q2_devices(layout, n, k):
+    """Q2 as (instance count, Nx): N K units of a tile array, or K devices of Nx = N."""
+    if layout == "devices":
+        return k, n
+    return n * k, 1
+
+
 class RecordError(Exception):
     """A sizing record that is missing, garbled or incomplete."""
 

@@ -6,10 +6,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from radtripsizer.record import DEVICE_NX, LAYOUTS, TILE_N, q2_devices
+
 KITS = ("ihp-sg13g2",)
-TILES = (4, 8)
-ARRAYS = ("tiles", "devices")
-DEVICE_NX = (2, 10)
 MIN_RESISTOR_WIDTH_UM = 2.0
 
 
@@ -53,10 +52,7 @@ class Spec:
 
     @property
     def q2_devices(self):
-        """Q2 as (instance count, Nx): N K units, or K devices of Nx = N."""
-        if self.array == "devices":
-            return self.k, self.n
-        return self.n * self.k, 1
+        return q2_devices(self.array, self.n, self.k)
 
 
 # ------------------------------------------------------------------------------
@@ -183,12 +179,12 @@ def load(path):
     if not cell.isidentifier():
         raise SpecError(path, "core.cell", f"'{cell}' is not a cell name")
     array = core.get("array", DEFAULTS["core.array"])
-    if array not in ARRAYS:
-        raise SpecError(path, "core.array", f"must be one of {', '.join(ARRAYS)}, not '{array}'")
+    if array not in LAYOUTS:
+        raise SpecError(path, "core.array", f"must be one of {', '.join(LAYOUTS)}, not '{array}'")
     n, k = core["n"], core["k"]
     if array == "tiles":
-        if n not in TILES:
-            raise SpecError(path, "core.n", f"must be one of {TILES} for tiles, not {n}")
+        if n not in TILE_N:
+            raise SpecError(path, "core.n", f"must be one of {TILE_N} for tiles, not {n}")
         root = math.isqrt(max(k, 0))
         if k < 1 or root * root != k:
             raise SpecError(path, "core.k", f"must be a square number of tiles, not {k}")
