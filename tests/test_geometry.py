@@ -128,7 +128,9 @@ def test_missing_role_fails(cases, case, role):
 def test_ring_of_abutting_bars_passes(cases):
     proofs, lines = prove(cases / "ring_bars_closed.gds")
     assert proofs["guard-ring"].passed
-    assert proofs["guard-ring"].figures == {"rings": 1, "holes": 1, "inside": 9, "outside": 0}
+    figures = dict(proofs["guard-ring"].figures)
+    assert figures.pop("ring").holes() == 1
+    assert figures == {"rings": 1, "holes": 1, "inside": 9, "outside": 0}
 
 
 @pytest.mark.parametrize("case, words", [

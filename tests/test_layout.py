@@ -9,7 +9,7 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from radtripsizer import kit, layout, tech
+from radtripsizer import geometry, kit, layout, tech
 from radtripsizer.record import RecordError
 
 from standin import sized
@@ -366,17 +366,10 @@ def test_substrate_ties_within_reach(built):
 
 
 def guard_ring(chip, top):
-    """The one Activ loop of the top cell whose hole holds every npn13G2 outline."""
-    devices = kdb.Region()
-    for instance in npn_instances(top):
-        devices.insert(instance.bbox())
-    array = devices.merged().bbox()
-    rings = [polygon for polygon in own(chip, top, tech.ACTIV).each()
-             if polygon.holes() == 1 and (polygon.bbox() & array) == array]
-    assert len(rings) == 1
-    hole = kdb.Region(kdb.Polygon(list(rings[0].each_point_hole(0))))
-    assert (devices - hole).is_empty()
-    return kdb.Region(rings[0])
+    """The guard ring, as the product's guard-ring proof finds and proves it."""
+    proof = geometry.guard_ring_proof(chip, top)
+    assert proof.passed, proof.reasons
+    return kdb.Region(proof.figures["ring"])
 
 
 def test_guard_ring_closed(built):

@@ -400,6 +400,7 @@ def guard_ring_proof(layout, top):
 
     ring = rings[0]
     holes = ring.holes()
+    proof.figures["ring"] = ring
     proof.figures["holes"] = holes
     report(f"guard ring: ring box {_box(ring.bbox(), dbu)}, {_count(holes, 'hole')}")
     if holes != 1:
