@@ -97,6 +97,14 @@ def test_wrong_cell_fails(tmp_path):
         arrays.ramp_time(CELLS / "uvlo_core.spice", "nocell", tmp_path)
 
 
+def test_analysis_longer_than_wall_time_fails(tmp_path, monkeypatch):
+    """A wall clock that read 1 us, below any transient, must not pass."""
+    ticks = iter([0.0, 1e-6])
+    monkeypatch.setattr(arrays.time, "perf_counter", lambda: next(ticks))
+    with pytest.raises(arrays.StudyError, match="against a wall time"):
+        arrays.ramp_time(CELLS / "uvlo_core.spice", "uvlo_core", tmp_path)
+
+
 def test_log_without_analysis_time_fails(tmp_path, monkeypatch):
     template = arrays.ngspice.template("core_ramp").replace("rusage all\n", "")
     monkeypatch.setattr(arrays.ngspice, "template", lambda name: template)
