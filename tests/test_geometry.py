@@ -204,7 +204,7 @@ def test_module_entry(cases):
 
 
 # ------------------------------------------------------------------------------
-# Built layouts: specs/uvlo.toml (tiles, N = 4, K = 1), and K = 2 Nx = 8 devices
+# Built layouts: the stand-in tile of N = 4, K = 1, and K = 2 Nx = 8 devices
 # with three QL units
 # ------------------------------------------------------------------------------
 

@@ -18,7 +18,7 @@ from standin import sized
 BUILT = {
     "tiles_n4_k1":      {"r1": 8, "r2": 38},
     "tiles_n8_k9_ql":   {"n": 8, "k": 9, "off_units": 63, "cell": "uvlo_core_k9"},
-    "devices_n8_k9_ql": {"n": 8, "k": 9, "layout": "devices", "off_units": 30},
+    "devices_n8_k9_ql": {"n": 8, "k": 9, "layout": "devices", "off_units": 7},
     "devices_n10_k4":   {"n": 10, "k": 4, "layout": "devices"},
 }
 
@@ -27,10 +27,11 @@ PLANNED = {
     **BUILT,
     "tiles_n8_k9":       {"n": 8, "k": 9},
     "devices_n8_k9":     {"n": 8, "k": 9, "layout": "devices"},
-    "devices_n10_k4_ql": {"n": 10, "k": 4, "layout": "devices", "off_units": 17},
+    "devices_n10_k4_ql": {"n": 10, "k": 4, "layout": "devices", "off_units": 3},
     "devices_n2_k2":     {"n": 2, "k": 2, "layout": "devices"},
     "devices_n10_k2":    {"n": 10, "k": 2, "layout": "devices"},
-    "devices_n2_k3":     {"n": 2, "k": 3, "layout": "devices", "off_units": 5},
+    "devices_n2_k3":     {"n": 2, "k": 3, "layout": "devices", "off_units": 1},
+    "devices_n8_k49_ql": {"n": 8, "k": 49, "layout": "devices", "off_units": 38},
 }
 
 # terminal nets (collector, base, emitter) of each role
@@ -47,6 +48,7 @@ def record_of(options):
     cell = options.pop("cell", "uvlo_core")
     record = sized(**options)
     record["cell"] = cell
+    record["array"]["off_nx"] = record["array"]["nx"]
     return record
 
 
@@ -125,7 +127,7 @@ def expected_counts(options):
     off = options.get("off_units", 0)
     if options.get("layout", "tiles") == "tiles":
         return {("q1", 1): k, ("q2", 1): n * k, ("ql", 1): off}
-    return {("q1", 1): k, ("q2", n): k, ("ql", 1): off}
+    return {("q1", 1): k, ("q2", n): k, ("ql", n): off}
 
 
 @pytest.mark.parametrize("name", sorted(PLANNED))
@@ -256,6 +258,46 @@ def test_off_units_split_above_and_below():
     above = sum(1 for p in plan["placements"] if p["role"] == "ql" and p["row"] > max(grid))
     assert below + above == 63
     assert abs(below - above) <= 9
+
+
+def test_plan_counts_of_devices_in_full():
+    """Seven Nx = 8 QL fill one band row of the 3 by 7 device grid."""
+    plan = layout.array_plan(record_of(PLANNED["devices_n8_k9_ql"]))
+    assert plan["counts"] == {"q1": 9, "q2": 9, "ql": 7, "dummy": 2 * 9 + 3 * 2 + 3 + 2}
+    assert plan["rows"] == 2 + 1 + 3
+
+
+def band_rows(plan):
+    """Rows of the plan outside the device grid and inside the dummy ring."""
+    grid = {p["row"] for p in plan["placements"] if p["role"] in ("q1", "q2")}
+    return [row for row in range(1, plan["rows"] - 1) if row not in grid], min(grid), max(grid)
+
+
+def test_off_devices_fill_bands_as_wide_as_the_grid():
+    options = PLANNED["devices_n8_k49_ql"]
+    plan = layout.array_plan(record_of(options))
+    bands, low, high = band_rows(plan)
+    slots = {um(p["x"]) for p in plan["placements"] if p["role"] == "q2"}
+    assert len(slots) == 7 and len(bands) == -(-38 // 7)
+
+    # every band slot holds an Nx = 8 device on a grid slot, between two ring units
+    for row in bands:
+        inside = sorted((um(p["x"]), p["role"], p["nx"]) for p in plan["placements"]
+                        if p["row"] == row)
+        assert [item[1:] for item in (inside[0], inside[-1])] == [("dummy", 1)] * 2
+        assert {x for x, _, _ in inside[1:-1]} == slots
+        assert {(role, nx) for _, role, nx in inside[1:-1]} <= {("ql", 8), ("dummy", 8)}
+
+    below = sum(1 for p in plan["placements"] if p["role"] == "ql" and p["row"] < low)
+    above = sum(1 for p in plan["placements"] if p["role"] == "ql" and p["row"] > high)
+    assert below + above == 38 and abs(below - above) <= 7
+
+
+def test_off_devices_of_another_nx_fail(monkeypatch):
+    drawn = layout._off_bands
+    monkeypatch.setattr(layout, "_off_bands", lambda count, width, nx: drawn(count, width, 1))
+    with pytest.raises(layout.LayoutError, match=r"off devices of Nx = \[1\], not 8"):
+        layout.array_plan(record_of(PLANNED["devices_n8_k9_ql"]))
 
 
 def test_array_box_follows_the_plan():

@@ -119,9 +119,9 @@ OPTIONS = {
     "tiles_n8_k9":       {"n": 8, "k": 9},
     "tiles_n8_k9_ql":    {"n": 8, "k": 9, "off_units": 63},
     "devices_n8_k9":     {"n": 8, "k": 9, "layout": "devices"},
-    "devices_n8_k9_ql":  {"n": 8, "k": 9, "layout": "devices", "off_units": 30},
+    "devices_n8_k9_ql":  {"n": 8, "k": 9, "layout": "devices", "off_units": 7},
     "devices_n10_k4":    {"n": 10, "k": 4, "layout": "devices"},
-    "devices_n10_k4_ql": {"n": 10, "k": 4, "layout": "devices", "off_units": 17},
+    "devices_n10_k4_ql": {"n": 10, "k": 4, "layout": "devices", "off_units": 3},
 }
 
 # pins c b e bn of each instance prefix
@@ -141,6 +141,7 @@ def nx_counts(rows, prefix):
 def option(request, tmp_path):
     options = OPTIONS[request.param]
     record = sized(r1=2, r2=5, **options)
+    record["array"]["off_nx"] = record["array"]["nx"]
     text = netlist.write(record, tmp_path / "core.spice").read_text()
     return options, record, instances(text)
 
@@ -152,7 +153,7 @@ def test_counts_by_role_and_nx(option):
     devices = options.get("layout") == "devices"
     assert nx_counts(rows, "XQ1") == {"Nx=1": k}
     assert nx_counts(rows, "XQ2") == ({f"Nx={n}": k} if devices else {"Nx=1": n * k})
-    assert nx_counts(rows, "XQL") == ({"Nx=1": off} if off else {})
+    assert nx_counts(rows, "XQL") == ({f"Nx={n if devices else 1}": off} if off else {})
     assert set(nx_counts(rows, "XQD")) <= {"Nx=1", f"Nx={n}" if devices else "Nx=1"}
     assert not any(re.match(r"m\s*=", field, re.I) for row in rows for field in row)
 
@@ -192,6 +193,19 @@ def test_strings_unchanged_by_the_array(option):
     assert _chain(by_prefix(rows, "XR1"), "E2") == (["XR1_1", "XR1_2"], "E")
     units, end = _chain(by_prefix(rows, "XR2"), "E")
     assert (len(units), end) == (5, "VSS")
+
+
+def test_off_device_lines_in_plan_order(tmp_path):
+    record = sized(n=8, k=9, layout="devices", off_units=7)
+    record["array"]["off_nx"] = 8
+    rows = instances(netlist.write(record, tmp_path / "d9.spice").read_text())
+    assert [" ".join(row) for row in by_prefix(rows, "XQL")] == [
+        f"XQL_{index} C1 VSS VSS VSS npn13G2 Nx=8" for index in range(1, 8)]
+
+    # numbered from the bottom row, left to right, as the plan places them
+    plan = layout.array_plan(record)
+    places = [(p["y"], p["x"]) for p in plan["placements"] if p["role"] == "ql"]
+    assert places == sorted(places)
 
 
 def test_n4_k4_has_tile_corners(tmp_path):
@@ -244,6 +258,15 @@ def test_garbled_record_fails(tmp_path):
     (lambda r: r["array"].pop("off_units"),                           "missing 'off_units'"),
     (lambda r: r["array"].update(off_units="63"),                     "must be int"),
     (lambda r: r["array"].pop("layout"),                              "missing 'layout'"),
+    (lambda r: r["array"].update(off_nx=8),                           "need Nx = 1, not off_nx = 8"),
+    (lambda r: r["array"].update(off_nx="1"),                         "'off_nx' must be int"),
+    (lambda r: r["array"].update(off_nx=True),                        "'off_nx' must be int"),
+    (lambda r: (r["array"].update(layout="devices", n=8, nx=8, k=4, off_units=3),
+                r["array"].pop("off_nx", None)),                      "missing 'off_nx' for 3"),
+    (lambda r: r["array"].update(layout="devices", n=8, nx=8, k=4, off_units=3, off_nx=1),
+                                                                      "need Nx = 8, not off_nx = 1"),
+    (lambda r: r["array"].update(layout="devices", n=8, nx=8, k=4, off_units=3, off_nx=10),
+                                                                      "need Nx = 8, not off_nx = 10"),
     (lambda r: r.update(cell="uvlo core"),                            "not a cell name"),
     (lambda r: r["r1"].update(units=0),                               "at least one unit"),
 ])
@@ -253,6 +276,18 @@ def test_incomplete_record_fails(tmp_path, change, words):
     with pytest.raises(RecordError, match=words):
         netlist.write(bad, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("options", [
+    {"n": 8, "k": 9, "off_units": 63},
+    {"n": 8, "k": 4, "layout": "devices"},
+])
+def test_off_nx_may_be_left_out_where_only_one_value_fits(options):
+    """Tiles only take QL units, and no QL leaves nothing to choose."""
+    record = sized(**options)
+    record["array"].pop("off_nx", None)
+    plan = layout.array_plan(record)
+    assert {p["nx"] for p in plan["placements"] if p["role"] == "ql"} <= {1}
 
 
 def test_rhigh_string_runs_start_to_end():

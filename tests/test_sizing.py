@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_sizing.py    Sizing of uvlo_core and the checks it makes
 # ------------------------------------------------------------------------------
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 from radtripsizer import equations, record, sizing, spec, tech
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = spec.load(ROOT / "specs" / "uvlo.toml")
+SPEC = spec.load(ROOT / "specs" / "uvlo_n4.toml")
 
 
 @pytest.fixture(scope="module")
@@ -101,7 +102,7 @@ def test_vinref_check_refuses_nan():
 
 def test_record_is_valid(sized):
     record.validate(sized)
-    assert sized["cell"] == "uvlo_core" and sized["kit"] == "ihp-sg13g2"
+    assert sized["cell"] == "uvlo_core_n4" and sized["kit"] == "ihp-sg13g2"
     assert sized["spec"] == SPEC.path
     assert sized["generator"].startswith("radtripsizer size")
     array = sized["array"]
@@ -182,7 +183,7 @@ def test_balance_run_catches_half_the_ptat_term(sized, tmp_path):
 
 def test_summary_names_the_sizes(sized):
     text = sizing.summary(sized)
-    assert text.splitlines()[0] == "uvlo_core sizing"
+    assert text.splitlines()[0] == "uvlo_core_n4 sizing"
     assert f"{sized['r1']['units']} units" in text and f"{sized['r2']['units']} units" in text
     assert "VINREF 27 C" in text
 
@@ -216,8 +217,11 @@ def test_sizes_nine_tiles(tiled):
 def test_tiles_balance_with_a_unit_for_each_q2_unit(tiled):
     """Q2's 72 units against Q1's 9: 63 off units make the junctions equal."""
     assert tiled["array"]["off_units"] == (8 - 1) * 9
+    assert tiled["array"]["off_nx"] == 1
     leakage = tiled["array"]["leakage"]
     assert leakage["unit_a"] == leakage["device_a"]
+    assert leakage["ql_side_a"] == pytest.approx(63 * leakage["unit_a"], rel=1e-6)
+    assert abs(leakage["residual_a"]) < 1e-6 * leakage["q2_side_a"]
 
 
 def test_devices_size_with_fewer_off_units(tmp_path):
@@ -230,11 +234,17 @@ def test_devices_size_with_fewer_off_units(tmp_path):
     assert (array["layout"], array["nx"]) == ("devices", 8)
     assert sized["bias"]["q2_unit_a"] == pytest.approx(sized["bias"]["current_27c_a"] / 9,
                                                        rel=1e-6)
-    # an Nx = 8 device leaks less than eight units, so fewer than 63 off units
+    # QL are Nx = 8 devices on top of Q1's nine units: 9 (1 - unit / device) of them
     leakage = array["leakage"]
     ratio = leakage["device_a"] / leakage["unit_a"]
     assert 1.0 < ratio < 8.0
-    assert array["off_units"] == round(9 * (ratio - 1)) < 63
+    assert array["off_nx"] == 8
+    assert array["off_units"] == round(9 * (1 - 1 / ratio)) < 9
+    assert leakage["ql_side_a"] == pytest.approx(array["off_units"] * leakage["device_a"],
+                                                 rel=1e-6)
+    residual = leakage["q2_side_a"] - leakage["q1_side_a"] - leakage["ql_side_a"]
+    assert leakage["residual_a"] == pytest.approx(residual, rel=1e-5)
+    assert abs(leakage["residual_a"]) <= leakage["device_a"] / 2
 
 
 def test_leakage_against_second_runs(tmp_path):
@@ -251,22 +261,55 @@ def test_leakage_grows_with_temperature(tmp_path):
     assert hot > 10 * cold
 
 
-@pytest.mark.parametrize("k, count, unit, device, expected", [
-    (9, 72, 1.0, 1.0, 63),         # tiles of N = 8
-    (9, 9, 1.0, 4.4, 31),          # 9 x 4.4 - 9 = 30.6
-    (9, 9, 1.0, 4.35, 30),         # 9 x 4.35 - 9 = 30.15
-    (4, 4, 2.0, 2.0, 0),           # equal junctions need none
+@pytest.mark.parametrize("k, count, unit, device, off, expected", [
+    (9, 72, 1.0, 1.0, 1.0, 63),    # tiles of N = 8: units
+    (9, 72, 1.0, 1.02, 1.0, 64),   # 73.44 - 9 = 64.44 units
+    (9, 72, 1.0, 1.03, 1.0, 65),   # 74.16 - 9 = 65.16 units
+    (9, 9, 1.0, 4.4, 4.4, 7),      # devices: (39.6 - 9) / 4.4 = 6.95, up
+    (9, 9, 1.0, 5.0, 5.0, 7),      # (45 - 9) / 5 = 7.2, down
+    (4, 4, 1.0, 4.4, 4.4, 3),      # (17.6 - 4) / 4.4 = 3.09, down
+    (4, 4, 1.0, 3.2, 3.2, 3),      # (12.8 - 4) / 3.2 = 2.75, up
+    (4, 4, 2.0, 2.0, 2.0, 0),      # equal junctions need none
+    (4, 4, 2.0, 1.0, 1.0, 0),      # a Q1 side that leaks more takes none
 ])
-def test_off_unit_count_by_hand(k, count, unit, device, expected):
-    assert sizing.off_units(k, count, unit, device) == expected
+def test_off_unit_count_by_hand(k, count, unit, device, off, expected):
+    assert sizing.off_units(k, count, unit, device, off) == expected
 
 
-@pytest.mark.parametrize("unit, device", [(0.0, 1e-10), (-1e-11, 1e-10), (1e-10, 0.5e-10)])
+@pytest.mark.parametrize("layout, n, expected", [
+    ("tiles", 8, {"count": 63, "off_nx": 1, "ql_side_a": 63e-10, "residual_a": 0.0}),
+    ("devices", 8, {"count": 7, "off_nx": 8, "ql_side_a": 7 * 4.4e-10,
+                    "residual_a": 9 * 4.4e-10 - 9e-10 - 7 * 4.4e-10}),
+    ("devices", 10, {"count": 7, "off_nx": 10, "ql_side_a": 7 * 5.0e-10,
+                     "residual_a": 9 * 5.0e-10 - 9e-10 - 7 * 5.0e-10}),
+])
+def test_leakage_figures_by_hand(tmp_path, monkeypatch, layout, n, expected):
+    device = {1: 1e-10, 8: 4.4e-10, 10: 5.0e-10}
+    monkeypatch.setattr(sizing, "junction_leakage", lambda nx, *args: (1e-10, device[nx]))
+    chosen = dataclasses.replace(SPEC, array=layout, n=n, k=9, leakage_balance=True)
+    count, figures = sizing.leakage_balance(chosen, tmp_path)
+    assert count == expected["count"]
+    assert figures["device_nx"] == expected["off_nx"] == chosen.q2_devices[1]
+    assert figures["q1_side_a"] == pytest.approx(9e-10)
+    assert figures["ql_side_a"] == pytest.approx(expected["ql_side_a"])
+    assert figures["residual_a"] == pytest.approx(expected["residual_a"], abs=1e-18)
+
+
+@pytest.mark.parametrize("unit, device", [(0.0, 1e-10), (-1e-11, 1e-10), (1e-10, 0.5e-10),
+                                          (1e-10, 1e-10 * (1 - 2e-6))])
 def test_unreadable_leakage_fails(tmp_path, monkeypatch, unit, device):
     monkeypatch.setattr(sizing.ngspice, "run",
                         lambda *args: {"leak_unit": unit, "leak_device": device})
     with pytest.raises(sizing.SizingError, match="leakage reads"):
         sizing.junction_leakage(8, 125.0, tmp_path)
+
+
+def test_equal_devices_differing_in_the_last_digit_pass(tmp_path, monkeypatch):
+    """Nx = 1 reads the same device twice: 9.0198570777e-11 against 9.0198567307e-11."""
+    monkeypatch.setattr(sizing.ngspice, "run",
+                        lambda *args: {"leak_unit": 9.0198570777e-11,
+                                       "leak_device": 9.0198567307e-11})
+    assert sizing.junction_leakage(1, 125.0, tmp_path)[0] == 9.0198570777e-11
 
 
 def test_failed_leakage_run_is_a_sizing_error(tmp_path, monkeypatch):

@@ -164,21 +164,21 @@ def _device_grid(n, k):
     return grid, [("dummy", n, col * slot) for col in range(cols)], cols * slot
 
 
-def _off_bands(off_units, width):
-    """Rows of QL units below and above the grid, nearest the grid first on each side."""
+def _off_bands(off_units, width, nx):
+    """Rows of QL of Nx = nx below and above the grid, nearest the grid first on each side."""
     if off_units == 0:
         return [], []
-    unit = _nm(tech.NPN_OUTLINE[0])
-    per_row = width // unit
+    slot = _nm(npn_width(nx))
+    per_row = width // slot
     count = -(-off_units // per_row)
-    lead = (width - per_row * unit) // 2
+    lead = (width - per_row * slot) // 2
 
     # bands alternate below and above, so the larger counts of the split sit nearest the grid
     below, above = [], []
-    for index, units in enumerate(_split(off_units, count)):
-        start = (per_row - units) // 2
-        row = [("ql" if start <= slot < start + units else "dummy", 1, lead + slot * unit)
-               for slot in range(per_row)]
+    for index, devices in enumerate(_split(off_units, count)):
+        start = (per_row - devices) // 2
+        row = [("ql" if start <= place < start + devices else "dummy", nx, lead + place * slot)
+               for place in range(per_row)]
         (below if index % 2 == 0 else above).append(row)
     return below[::-1], above
 
@@ -188,11 +188,12 @@ def array_plan(record):
     validate(record)
     array = record["array"]
     n, k, off = array["n"], array["k"], array["off_units"]
+    off_nx = array.get("off_nx", array["nx"])
     if array["layout"] == "tiles":
         grid, ring, width = _tile_grid(n, k)
     else:
         grid, ring, width = _device_grid(n, k)
-    below, above = _off_bands(off, width)
+    below, above = _off_bands(off, width, off_nx)
 
     # a ring of dummy units around the grid and its bands
     unit = _nm(tech.NPN_OUTLINE[0])
@@ -220,6 +221,9 @@ def array_plan(record):
     q2, _ = q2_devices(array["layout"], n, k)
     if counts["q1"] != k or counts["q2"] != q2 or counts["ql"] != off:
         raise LayoutError(f"array: {counts} do not follow K = {k}, N = {n}")
+    wrong = sorted({p["nx"] for p in placements if p["role"] == "ql"} - {off_nx})
+    if wrong:
+        raise LayoutError(f"array: off devices of Nx = {wrong}, not {off_nx}")
     plan = {"layout": array["layout"], "width": total / 1000,
             "height": len(rows) * height / 1000, "rows": len(rows),
             "placements": placements, "gaps": gaps, "counts": counts}

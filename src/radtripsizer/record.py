@@ -25,6 +25,7 @@ FIELDS = {
     "equations":     dict,
 }
 ARRAY_FIELDS    = {"layout": str, "n": int, "k": int, "nx": int, "off_units": int}
+OFF_FIELDS      = {"off_nx": int}
 UNIT_FIELDS     = {"w_um": float, "l_um": float, "r_ohm": float}
 STRING_FIELDS   = {"units": int, "r_ohm": float}
 
@@ -92,6 +93,19 @@ def _check_array(array, where):
                               f"(K must be 2 or more)")
     if array["off_units"] < 0:
         raise RecordError(f"{where}: off_units must not be negative, not {array['off_units']}")
+
+    # QL are built like Q2: units in tiles, Nx = N devices in a devices array.
+    # A record without off_nx is read as that only where nothing else could
+    # have been meant; older devices records counted QL as units.
+    if "off_nx" not in array:
+        if layout == "devices" and array["off_units"] > 0:
+            raise RecordError(f"{where}: missing 'off_nx' for {array['off_units']} off devices "
+                              f"(size the record again)")
+        return
+    _check(array, OFF_FIELDS, where)
+    if array["off_nx"] != nx:
+        raise RecordError(f"{where}: off devices of the {layout} layout need Nx = {nx}, "
+                          f"not off_nx = {array['off_nx']}")
 
 
 def significant(value, digits=7):

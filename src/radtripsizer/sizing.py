@@ -33,6 +33,7 @@ LAW_SETTLED  = 1e-4
 
 # leakage balance: collector held where the cascode puts it
 LEAKAGE_COLLECTOR_V = 1.0
+LEAKAGE_DIGITS      = 1e-6
 
 # checks against ngspice
 CURRENT_LIMIT  = 0.01
@@ -190,33 +191,43 @@ def junction_leakage(nx, temp_c, runs_dir, collector_v=LEAKAGE_COLLECTOR_V):
         figures = ngspice.run("junction_leakage", deck, runs_dir, ["leak_unit", "leak_device"])
     except ngspice.SimulationError as error:
         raise SizingError(f"leakage run failed: {error}") from None
+    # at Nx = 1 both are the same device, equal to the last printed digit
     unit, device = figures["leak_unit"], figures["leak_device"]
-    if not (unit > 0 and device >= unit):
+    if not (unit > 0 and device >= unit * (1 - LEAKAGE_DIGITS)):
         raise SizingError(f"leakage reads {unit} A a unit and {device} A an Nx = {nx} device")
     return unit, device
 
 
-def off_units(k, q2_count, unit_a, device_a):
-    """QL units that give Q1's collector the junction of Q2's: K units already sit there."""
-    return max(0, round((q2_count * device_a - k * unit_a) / unit_a))
+def off_units(k, q2_count, unit_a, device_a, off_a):
+    """QL that give Q1's collector the junction of Q2's: K units already sit there."""
+    return max(0, round((q2_count * device_a - k * unit_a) / off_a))
 
 
 def leakage_balance(spec, runs_dir):
-    """QL count and the leakage figures behind it; none unless the spec asks."""
+    """QL count and the leakage figures behind it; none unless the spec asks.
+
+    QL are built like Q2's instances: Nx = 1 units in tiles, Nx = N devices
+    in a devices array.
+    """
     if not spec.leakage_balance:
         return 0, None
     count, nx = spec.q2_devices
     unit, device = junction_leakage(nx, spec.temp_max_c, runs_dir)
+    off = unit if nx == 1 else device
+    ql = off_units(spec.k, count, unit, device, off)
+    q1_side, q2_side, ql_side = spec.k * unit, count * device, ql * off
     figures = {
         "unit_a":      _round(unit),
         "device_a":    _round(device),
         "device_nx":   nx,
         "collector_v": LEAKAGE_COLLECTOR_V,
         "temp_c":      spec.temp_max_c,
-        "q1_side_a":   _round(spec.k * unit),
-        "q2_side_a":   _round(count * device),
+        "q1_side_a":   _round(q1_side),
+        "q2_side_a":   _round(q2_side),
+        "ql_side_a":   _round(ql_side),
+        "residual_a":  _round(q2_side - q1_side - ql_side),
     }
-    return off_units(spec.k, count, unit, device), figures
+    return ql, figures
 
 
 # ------------------------------------------------------------------------------
@@ -277,7 +288,8 @@ def _size(spec, runs_dir):
     array = {"layout": spec.array, "n": n, "k": k}
     if spec.array == "tiles":
         array["tile"] = TILE
-    array.update({"device": "npn13G2", "nx": spec.q2_devices[1], "off_units": ql})
+    array.update({"device": "npn13G2", "nx": spec.q2_devices[1], "off_units": ql,
+                  "off_nx": spec.q2_devices[1]})
     if leakage:
         array["leakage"] = leakage
 
