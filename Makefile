@@ -12,30 +12,40 @@ TOOL    := PYTHONPATH=src $(PY) -m radtripsizer
 export PDK             := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: uvlo cells gds geometry arrays test signoff venv clean
+JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
+
+.PHONY: uvlo records cells gds geometry arrays calibrate test signoff venv clean
 
 # ------------------------------------------------------------------------------
 # Core cells and the specification that sizes each
 # ------------------------------------------------------------------------------
 
-CELLS := uvlo_core uvlo_core_k9
+CELLS := uvlo_core uvlo_core_k9 uvlo_core_n4
 
 SPEC_uvlo_core    := $(SPEC)
 SPEC_uvlo_core_k9 := specs/uvlo_k9.toml
+SPEC_uvlo_core_n4 := specs/uvlo_n4.toml
 
 RECORDS := $(CELLS:%=$(BUILD)/cells/%.sizing.json)
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-SIZING  := $(wildcard src/radtripsizer/decks/*.sp) \
-           $(foreach module,spec record kit ngspice vbe equations sizing netlist, \
-                     src/radtripsizer/$(module).py)
+SIZING  := $(wildcard src/radtripsizer/decks/*.sp src/radtripsizer/data/*.json) \
+           $(foreach module,spec record kit ngspice vbe equations sizing netlist layout \
+                     bias frontend currents mismatch budgets, src/radtripsizer/$(module).py)
+
+# one job a cell: size, netlist, layout and predictions
+ALL := $(CELLS:%=all-%)
+.PHONY: $(ALL)
 
 # ------------------------------------------------------------------------------
 # Main job: characterise, size, write the netlists and the layouts
 # ------------------------------------------------------------------------------
 
 uvlo: venv
-	$(foreach cell,$(CELLS),$(TOOL) all $(SPEC_$(cell)) --build $(BUILD) &&) true
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(ALL)
 	cp $(RECORDS) $(CELLS:%=$(BUILD)/cells/%.spice) cells/
+
+$(ALL): all-%: | venv
+	$(TOOL) all $(SPEC_$*) --build $(BUILD)
 
 # the record is the one input of the netlist and the layout
 .SECONDEXPANSION:
@@ -45,10 +55,13 @@ $(BUILD)/cells/%.sizing.json: $$(SPEC_$$*) $(SIZING) | venv
 $(BUILD)/gds/%.gds: | $(BUILD)/cells/%.sizing.json
 	$(TOOL) layout $(SPEC_$*) --build $(BUILD)
 
-cells: $(RECORDS)
+records: | venv
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(RECORDS)
+
+cells: records
 	$(foreach cell,$(CELLS),$(TOOL) netlist $(SPEC_$(cell)) --build $(BUILD) &&) true
 
-gds: $(RECORDS)
+gds: records
 	$(foreach cell,$(CELLS),$(TOOL) layout $(SPEC_$(cell)) --build $(BUILD) &&) true
 
 # centroid and guard-ring proofs on every built array
@@ -59,12 +72,18 @@ geometry: | $(GDS)
 arrays: venv
 	PYTHONPATH=src $(PY) -m radtripsizer.arrays $(SPEC) --build $(BUILD)/arrays
 
+# core Monte Carlo of each array option at K = 9, 25 and 49, outside CI; it
+# rewrites the committed HBT calibration
+calibrate: venv
+	PYTHONPATH=src $(PY) -m radtripsizer.mismatch $(SPEC) --build $(BUILD)/mismatch \
+	    --jobs $(JOBS) --count 100 --write src/radtripsizer/data/hbt_calibration.json
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test: venv
-	$(foreach cell,$(CELLS),$(TOOL) all $(SPEC_$(cell)) --build $(BUILD) &&) true
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(ALL)
 	PYTHONPATH=src $(PY) -m radtripsizer.geometry $(GDS)
 	PYTHONPATH=src $(PY) -m pytest -q
 

@@ -7,16 +7,27 @@ import sys
 import time
 from pathlib import Path
 
-from radtripsizer import geometry, layout, netlist, ngspice, record, sizing, spec
+from radtripsizer import budgets, geometry, layout, mismatch, netlist, ngspice, record, sizing, spec
 
 # ------------------------------------------------------------------------------
 # Study points
 # ------------------------------------------------------------------------------
 
-OPTIONS = (("tiles", 4), ("tiles", 8), ("devices", 8))
+OPTIONS = (("tiles", 4), ("tiles", 8), ("devices", 8), ("devices", 10))
 SIZES   = (1, 9, 25)
 
 VIN_TOP_V = 1.2
+
+# Choice: the trip-sigma budget, and a run-time budget by count. The core's
+# 1 ms ramp takes some 7 to 15 ms of wall time an instance here, so 400
+# instances hold it at 6 s or below, under a third of the block's 20 s ramp
+# budget, and leave the rest to the slow ramps through both trip windows, the
+# delay steps, the MOS devices and the parasitics.
+SIGMA_BUDGET_MV = mismatch.TOTAL_LIMIT_MV
+CORE_INSTANCES  = 400
+
+# terms of the RSS table that do not depend on the array
+SHARED_TERMS = ("divider", "latch_load", "mirrors", "prelatch")
 
 TRAN_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)", re.MULTILINE)
 
@@ -92,7 +103,7 @@ def ramp_time(netlist_path, cell, runs_dir, name="core_ramp"):
 # Study
 # ------------------------------------------------------------------------------
 
-def point(base_text, array, n, k, folder):
+def point(base_text, array, n, k, folder, shared):
     """Size, write, draw, prove and time one array option."""
     cell = f"core_{array}_n{n}_k{k}"
     folder = Path(folder) / cell
@@ -115,13 +126,52 @@ def point(base_text, array, n, k, folder):
     timing = ramp_time(netlist_path, cell, folder / "runs")
     return {"array": array, "n": n, "k": k, "npn": npn, "instances": everything,
             "off_units": sized["array"]["off_units"], "area_um2": box["area_um2"],
-            "proofs": all(proofs), **timing}
+            "residual_leak_a": residual_leakage(sized["array"]),
+            "proofs": all(proofs), **sigma(sized, shared), **timing}
+
+
+def shared_terms(sized):
+    """The RSS terms of a fully sized record that do not depend on the array."""
+    rows = {row["name"]: row["sigma_mv"] for row in sized.get("mismatch", {}).get("rows", [])}
+    missing = [name for name in SHARED_TERMS if name not in rows]
+    if missing:
+        raise StudyError(f"the record holds no RSS term {', '.join(missing)}")
+    return {name: rows[name] for name in SHARED_TERMS}
+
+
+def sigma(sized, shared):
+    """First-order and calibrated HBT term and the predicted RSS total, in mV at VDD."""
+    factor, _ = budgets.calibration_factor(sized["array"], budgets.calibration_table())
+    formula = mismatch.sigma_vin_formula(sized)["trip_sigma_mv"]
+    terms = [mismatch.hbt_term(sized, factor), mismatch.r2_r1_term(sized)]
+    terms += [mismatch.given_term(name, value, "shared") for name, value in shared.items()]
+    return {"formula_mv": formula, "hbt_mv": factor * formula,
+            "sigma_mv": mismatch.rss_table(terms)["total_mv"]}
+
+
+def choose(rows, sigma_mv=SIGMA_BUDGET_MV, instances=CORE_INSTANCES):
+    """The smallest array that meets the sigma and instance budgets, fewest instances next."""
+    fits = [row for row in rows if "refused" not in row
+            and row["sigma_mv"] <= sigma_mv and row["instances"] <= instances and row["proofs"]]
+    if not fits:
+        raise StudyError(f"no option meets {sigma_mv} mV of trip sigma within {instances} "
+                         f"instances")
+    return min(fits, key=lambda row: (row["area_um2"], row["instances"]))
+
+
+def residual_leakage(array):
+    """Q2-side minus Q1-side junction leakage at the hot end, QL included, in A."""
+    leakage = array.get("leakage")
+    if leakage is None or "ql_side_a" not in leakage:
+        raise StudyError("the record holds no leakage figures")
+    return leakage["q2_side_a"] - leakage["q1_side_a"] - leakage["ql_side_a"]
 
 
 def table(rows):
     """Text table of the study, one line an option and size."""
     head = (f"{'array':<8} {'N':>2} {'K':>3} {'npn13G2':>8} {'QL':>4} {'all':>5} "
-            f"{'array um2':>10} {'ramp s':>7} {'tran s':>7} {'steps':>6} {'proofs':>6}")
+            f"{'array um2':>10} {'leak nA':>8} {'ramp s':>7} {'tran s':>7} {'steps':>6} "
+            f"{'proofs':>6} {'hbt mV':>7} {'RSS mV':>7}")
     lines = [head, "-" * len(head)]
     for row in rows:
         if "refused" in row:
@@ -129,8 +179,10 @@ def table(rows):
             continue
         lines.append(f"{row['array']:<8} {row['n']:>2} {row['k']:>3} {row['npn']:>8} "
                      f"{row['off_units']:>4} {row['instances']:>5} {row['area_um2']:>10.0f} "
-                     f"{row['wall_s']:>7.2f} {row['analysis_s']:>7.2f} {row['steps']:>6} "
-                     f"{'pass' if row['proofs'] else 'FAIL':>6}")
+                     f"{row['residual_leak_a'] * 1e9:>8.3f} {row['wall_s']:>7.2f} "
+                     f"{row['analysis_s']:>7.2f} {row['steps']:>6} "
+                     f"{'pass' if row['proofs'] else 'FAIL':>6} {row['hbt_mv']:>7.2f} "
+                     f"{row['sigma_mv']:>7.2f}")
     return "\n".join(lines)
 
 
@@ -139,15 +191,36 @@ def main(argv=None):
                                      description="Instances, area and ramp time of each array option.")
     parser.add_argument("spec", help="base specification, such as specs/uvlo.toml")
     parser.add_argument("--build", default="build/arrays", help="study folder")
+    parser.add_argument("--shared", default="cells/uvlo_core.sizing.json",
+                        help="sized record whose divider and front-end terms are taken")
+    parser.add_argument("--sizes", default=",".join(map(str, SIZES)),
+                        help="K values, comma-separated")
+    parser.add_argument("--options", default=",".join(f"{a}:{n}" for a, n in OPTIONS),
+                        help="array:N pairs, comma-separated")
     args = parser.parse_args(argv)
 
+    try:
+        sizes = [int(value) for value in args.sizes.split(",")]
+        options = [(item.split(":")[0], int(item.split(":")[1]))
+                   for item in args.options.split(",")]
+    except (ValueError, IndexError):
+        parser.error(f"cannot read --sizes {args.sizes!r} or --options {args.options!r}")
+
     base = Path(args.spec).read_text()
+    shared = shared_terms(record.load(args.shared))
     rows = []
-    for array, n in OPTIONS:
-        for k in SIZES:
-            rows.append(point(base, array, n, k, args.build))
+    for array, n in options:
+        for k in sizes:
+            rows.append(point(base, array, n, k, args.build, shared))
             print(table(rows[-1:]).splitlines()[-1], flush=True)
     text = table(rows)
+    try:
+        best = choose(rows)
+        text += (f"\nchosen: {best['array']}, N = {best['n']}, K = {best['k']} "
+                 f"(trip sigma {best['sigma_mv']:.2f} mV, {best['instances']} instances, "
+                 f"array {best['area_um2']:.0f} um2)")
+    except StudyError as error:
+        text += f"\nno choice: {error}"
     Path(args.build, "arrays.txt").write_text(text + "\n")
     print(text)
     return 0 if all(row.get("proofs", True) for row in rows) else 1

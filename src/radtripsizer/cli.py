@@ -17,6 +17,7 @@ def _paths(build, cell):
         "netlist": build / "cells" / f"{cell}.spice",
         "gds":     build / "gds" / f"{cell}.gds",
         "runs":    build / "runs" / cell,
+        "predict": build / "cells" / f"{cell}.predictions.json",
     }
 
 
@@ -25,10 +26,12 @@ def _paths(build, cell):
 # ------------------------------------------------------------------------------
 
 def _size(spec, paths):
-    from radtripsizer import record, sizing
+    from radtripsizer import budgets, record, sizing
     sized = sizing.size(spec, paths["runs"])
+    sized.update(budgets.size(sized, spec, paths["runs"] / "block"))
     record.save(sized, paths["record"])
     print(sizing.summary(sized))
+    print(budgets.table(sized))
     return sized
 
 
@@ -46,6 +49,15 @@ def _layout(paths):
     print(f"layout: {paths['gds']}")
 
 
+def _predict(paths):
+    from radtripsizer import predictions, record
+    sized = record.load(paths["record"])
+    result = predictions.run(sized, paths["netlist"], paths["runs"] / "predict")
+    predictions.save(result, paths["predict"])
+    print(predictions.table(result))
+    predictions.check(result)
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -58,7 +70,8 @@ def parser():
                        ("size",    "characterise npn13G2 and write the sizing record"),
                        ("netlist", "write the netlist from the sizing record"),
                        ("layout",  "draw the layout from the sizing record"),
-                       ("all",     "size, then write the netlist and the layout")]:
+                       ("predict", "hold the predictions of the record against ngspice"),
+                       ("all",     "size, write the netlist and the layout, then predict")]:
         step = steps.add_parser(name, help=text)
         step.add_argument("spec", help="trip specification, such as specs/uvlo.toml")
         step.add_argument("--build", default="build", help="build folder (default build)")
@@ -79,10 +92,12 @@ def main(argv=None):
               f"kit {spec.kit})")
         return 0
 
-    from radtripsizer.layout import LayoutError
-    from radtripsizer.ngspice import SimulationError
-    from radtripsizer.sizing import SizingError
-    from radtripsizer.vbe import FitError
+    from radtripsizer import (bias, budgets, currents, frontend, layout, mismatch, ngspice,
+                              prediction, predictions, sizing, vbe)
+    failures = (RecordError, KitError, sizing.SizingError, ngspice.SimulationError,
+                vbe.FitError, layout.LayoutError, bias.BiasError, budgets.BudgetError,
+                currents.CurrentsError, frontend.FrontendError, mismatch.MismatchError,
+                prediction.PredictionError, predictions.PredictionsError)
 
     paths = _paths(args.build, spec.cell)
     try:
@@ -92,8 +107,9 @@ def main(argv=None):
             _netlist(paths)
         if args.step in ("layout", "all"):
             _layout(paths)
-    except (RecordError, KitError, SizingError, SimulationError, FitError,
-            LayoutError) as error:
+        if args.step in ("predict", "all"):
+            _predict(paths)
+    except failures as error:
         print(f"radtripsizer: error: {error}", file=sys.stderr)
         return 1
     return 0
