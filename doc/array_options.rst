@@ -29,11 +29,13 @@ so that both collector nodes carry the same collector-substrate junction.
      - K Q1 units and K Q2 devices of Nx = N in slots as wide as one Q2
        device. Even K is point-symmetric about the array centre. Odd K has a
        centre row of seven slots whose Q1 and Q2 offsets each sum to zero.
-       K = 1 cannot be common-centroid and is refused. QL follows the leakage
-       of one unit and one Nx = N device at 125 C.
+       K = 1 cannot be common-centroid and is refused. QL are off devices
+       of Nx = N, as many as the leakage of K Q2 devices less that of the K
+       Q1 units needs at 125 C.
 
-QL units sit in bands of unit rows below and above the grid. Both geometry
-proofs (``python -m radtripsizer.geometry``) run on every built array.
+QL sit in bands of rows below and above the grid, units in a tile array and
+Nx = N devices in a devices array. Both geometry proofs (``python -m
+radtripsizer.geometry``) run on every built array.
 
 2 Measured figures
 ==================
@@ -134,7 +136,10 @@ passed on every built point.
      - 4.11
      - 3.79
 
-Each transient took 1008 time points. The ramp time grows with the instance
+The devices rows of this run were built with QL of unit size, before the
+off devices of Nx = N, so they carry more QL and instances than the array
+that the tool now draws. The sizing study (doc/sizing_study.rst) gives the
+figures of the current arrays. Each transient took 1008 time points. The ramp time grows with the instance
 count, and the devices option at K = 25 takes less than a third of the time of
 N = 8 tiles at the same K. The block's ramp bench is a different stimulus with
 MOS devices and parasitics added, so these figures rank the options against

@@ -13,6 +13,7 @@ from radtripsizer import spec
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "spec"
 DEFAULT = ROOT / "specs" / "uvlo.toml"
+TILE    = ROOT / "specs" / "uvlo_n4.toml"     # one tile of N = 4, whose lines the variants edit
 
 # case file, field named in the error, words of the message
 BAD = [
@@ -28,7 +29,7 @@ BAD = [
 
 
 def _variant(tmp_path, old, new):
-    text = DEFAULT.read_text()
+    text = TILE.read_text()
     assert old in text
     path = tmp_path / "variant.toml"
     path.write_text(text.replace(old, new))
@@ -44,9 +45,9 @@ def test_default_spec_reads():
     assert value.kit == "ihp-sg13g2"
     assert value.trip_rise_v == pytest.approx(2.90)
     assert value.supply_max_v == pytest.approx(3.63)
-    assert (value.n, value.k) == (4, 1)
-    assert (value.cell, value.array, value.leakage_balance) == ("uvlo_core", "tiles", False)
-    assert value.q2_devices == (4, 1)
+    assert (value.n, value.k) == (8, 49)
+    assert (value.cell, value.array, value.leakage_balance) == ("uvlo_core", "devices", True)
+    assert value.q2_devices == (49, 8)
     assert value.trip_fall_v == pytest.approx(2.75)
     assert value.temp_mid_c == pytest.approx(42.5)
 
@@ -76,8 +77,8 @@ def test_bad_case_names_field(name, field, words):
     ("n                 = 4", "n                 = 4.0", "core.n"),
     ('array             = "tiles"',    'array             = "tile"',      "core.array"),
     ("leakage_balance   = false",      "leakage_balance   = 0",           "core.leakage_balance"),
-    ('cell              = "uvlo_core"', 'cell              = "uvlo core"', "core.cell"),
-    ('cell              = "uvlo_core"', "cell              = 1",           "core.cell"),
+    ('cell              = "uvlo_core_n4"', 'cell              = "uvlo core"', "core.cell"),
+    ('cell              = "uvlo_core_n4"', "cell              = 1",           "core.cell"),
 ])
 def test_just_past_limit_fails(tmp_path, old, new, field):
     with pytest.raises(spec.SpecError) as raised:
@@ -105,7 +106,7 @@ TILES = 'array             = "tiles"'
 
 
 def _devices(tmp_path, n, k):
-    text = (DEFAULT.read_text().replace(TILES, DEVICES)
+    text = (TILE.read_text().replace(TILES, DEVICES)
             .replace("n                 = 4", f"n                 = {n}")
             .replace("k                 = 1", f"k                 = {k}"))
     path = tmp_path / "devices.toml"
@@ -127,8 +128,8 @@ def test_devices_just_inside_limit_pass(tmp_path, n, k):
 
 
 def test_array_options_take_defaults(tmp_path):
-    text = DEFAULT.read_text()
-    for line in ('cell              = "uvlo_core"\n', TILES + "\n", "leakage_balance   = false\n"):
+    text = TILE.read_text()
+    for line in ('cell              = "uvlo_core_n4"\n', TILES + "\n", "leakage_balance   = false\n"):
         assert line in text
         text = text.replace(line, "")
     path = tmp_path / "short.toml"

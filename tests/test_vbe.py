@@ -11,7 +11,7 @@ from radtripsizer import equations, ngspice, sizing, spec, vbe
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "vbe"
-SPEC = spec.load(ROOT / "specs" / "uvlo.toml")
+SPEC = spec.load(ROOT / "specs" / "uvlo_n4.toml")
 
 # a made-up fit near the npn13G2 one, used for exact synthetic sweeps
 COEFFICIENTS = {"a0": 1.0086, "a1": 5.62e-4, "a2": 1.127e-4}

@@ -14,20 +14,27 @@ before it runs.
 
 | Command     | What it does                                                                      |
 |-------------|-----------------------------------------------------------------------------------|
-| `make uvlo` | Runs the tool on the default specification `specs/uvlo.toml` and on the tiled core of `specs/uvlo_k9.toml`, and installs the generated records and netlists in `cells/` |
-| `make test` | Builds every netlist and layout from source into `build/`, runs the geometry proofs on every layout and passes the tests |
+| `make uvlo` | Runs the tool on the default specification `specs/uvlo.toml` and on the two study cores of `specs/uvlo_k9.toml` and `specs/uvlo_n4.toml`, and installs the generated records and netlists in `cells/` |
+| `make test` | Builds every record, netlist and layout from source into `build/`, holds each record's predictions against ngspice, runs the geometry proofs on every layout and passes the tests |
 
 `make signoff` runs `signoff run signoff/uvlo.toml` and prints its wall time.
 `make geometry` runs the centroid and guard-ring proofs on the built layouts.
-`make arrays` measures the array options (outside CI). `.ci/run` installs the
-system packages it needs, calls `make test`, runs the sign-off whole and
-prints `signoff/pending`.
+`make arrays` measures the array options and `make calibrate` reruns the core
+Monte Carlo behind the committed HBT calibration (both outside CI).
+`.ci/run` installs the system packages it needs, calls `make test`, runs the
+sign-off whole and prints `signoff/pending`.
 
-Two core cells are signed off. `uvlo_core` is one tile of the N = 4 pattern
-(K = 1) and is the cheap cell that the block will use until the sizing study
-sets K and N. `uvlo_core_k9` is nine tiles of the N = 8 pattern with 63 off
-units on Q1's collector, which shows that a tiled array passes DRC, LVS and
-both proofs.
+The default core `uvlo_core` is the array that the sizing study chose
+(doc/sizing_study.rst). Two further cores are sized and predicted in every
+run. `uvlo_core_k9` is nine tiles of the N = 8 pattern with 63 off units on
+Q1's collector and is signed off beside `uvlo_core`. `uvlo_core_n4` is one
+tile of the N = 4 pattern, the first core of the project, and is sized and
+held against ngspice only.
+
+Each sizing record also holds the block around the core: the divider (RA,
+RB, RC, RH), the cascodes, MH, the latch load, gain stage and latches, the
+operating points at every corner and temperature, the RSS trip-sigma table
+and every line of the budget table, which `radtripsizer size` prints.
 
 ## 2 Tools
 
@@ -57,9 +64,11 @@ default `build`).
 | `radtripsizer size SPEC`           | `build/cells/CELL.sizing.json`                      |
 | `radtripsizer netlist SPEC`        | `build/cells/CELL.spice` from the record            |
 | `radtripsizer layout SPEC`         | `build/gds/CELL.gds` from the record                |
+| `radtripsizer predict SPEC`        | `build/cells/CELL.predictions.json`: VINREF, slope, current, core current and HBT sigma against ngspice |
 | `radtripsizer all SPEC`            | All of the above                                    |
 | `python -m radtripsizer.geometry GDS ...` | Centroid and guard-ring proofs of each layout |
-| `python -m radtripsizer.arrays SPEC` | Instances, area and ramp time of each array option |
+| `python -m radtripsizer.arrays SPEC` | Instances, area, ramp time and trip sigma of each array option, and the choice |
+| `python -m radtripsizer.mismatch SPEC` | Core Monte Carlo of each array option and the HBT calibration |
 
 CELL is the core cell that the specification names (`core.cell`, by default
 the block name with `_core`). The `[core]` table also chooses the array
@@ -80,7 +89,7 @@ names the field, before anything in the build folder is touched. Run it as
 | `specs/`           | Trip specifications                                                  |
 | `src/radtripsizer` | The tool                                                             |
 | `cells/`           | Generated sizing records and netlists, committed with their generator |
-| `doc/`             | Design review cases and the array options study                      |
+| `doc/`             | Sizing study, design review table and the array options              |
 | `signoff/`         | Sign-off configuration, the locked specification table and the pending list |
 | `tests/`           | pytest cases (`tests/cases/`), fixtures and planted faults (`tests/faults/`) |
 | `build/`           | Everything built: GDS, run folders, sign-off logs (never committed)  |
