@@ -320,3 +320,9 @@ def test_failed_leakage_run_is_a_sizing_error(tmp_path, monkeypatch):
 
 def test_no_off_units_unless_asked(sized):
     assert sized["array"]["off_units"] == 0 and "leakage" not in sized["array"]
+
+
+def test_rounded_reaches_every_float():
+    from radtripsizer.record import rounded
+    value = {"a": 1.23456789, "b": [2.3456789, {"c": 3}], "d": "x", "e": True}
+    assert rounded(value, 3) == {"a": 1.23, "b": [2.35, {"c": 3}], "d": "x", "e": True}

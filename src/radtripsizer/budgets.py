@@ -6,7 +6,7 @@ from importlib import resources
 from pathlib import Path
 
 from radtripsizer import bias, currents, frontend, mismatch, netlist
-from radtripsizer.record import significant
+from radtripsizer.record import rounded
 
 # targets of the budget table
 TRIP_SIGMA_MV      = mismatch.TOTAL_LIMIT_MV
@@ -135,7 +135,7 @@ def size(record, spec, runs_dir, calibration=None):
         "mismatch": sigma,
     })
     block["budgets"] = lines(record, block)
-    return _rounded(block)
+    return rounded(block, 6)
 
 
 def _compact(rows):
@@ -160,16 +160,6 @@ def _shift(shift):
                                         "vin_balance_v", "slope_a_per_v", "error_v")}
     kept["simulated_v"] = shift["simulated"]["shift_v"]
     return kept
-
-
-def _rounded(value):
-    if isinstance(value, float):
-        return significant(value, 6)
-    if isinstance(value, dict):
-        return {key: _rounded(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [_rounded(item) for item in value]
-    return value
 
 
 # ------------------------------------------------------------------------------

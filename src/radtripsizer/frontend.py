@@ -5,7 +5,7 @@ import math
 import re
 
 from radtripsizer import netlist, ngspice
-from radtripsizer.record import significant
+from radtripsizer.record import rounded
 
 # ------------------------------------------------------------------------------
 # Kit devices and their mismatch
@@ -775,17 +775,7 @@ def size(record, runs_dir, divider_ohm=DIVIDER_OHM, trip_rise_v=TRIP_RISE_V,
         "switch_drop_v": drop_v,
         "gm_over_i": ratios,
     }
-    return _rounded(result)
-
-
-def _rounded(value):
-    if isinstance(value, float):
-        return significant(value, 5)
-    if isinstance(value, dict):
-        return {key: _rounded(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [_rounded(item) for item in value]
-    return value
+    return rounded(result, 5)
 
 
 # ------------------------------------------------------------------------------

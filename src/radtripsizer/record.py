@@ -113,6 +113,17 @@ def significant(value, digits=7):
     return float(f"{value:.{digits}g}")
 
 
+def rounded(value, digits=7):
+    """Every float of a nested dict or list rounded to digits significant figures."""
+    if isinstance(value, float):
+        return significant(value, digits)
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, digits) for item in value]
+    return value
+
+
 def load(path):
     path = Path(path)
     try:
