@@ -140,3 +140,9 @@ def test_budget_table_prints_a_miss():
                          budgets._line("drift", 3.9, "mV", 10.0, True, "y")]}
     text = budgets.table(block)
     assert "MISSED" in text.splitlines()[1] and "met" in text.splitlines()[2]
+
+
+def test_operating_table_prints_every_point(chosen):
+    lines = budgets.operating_table(chosen).splitlines()
+    assert len(lines) == 2 + 27
+    assert "VBC_QL" in lines[1] and "VCE_Q1" in lines[1]

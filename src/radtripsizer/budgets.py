@@ -269,3 +269,15 @@ def table(block):
         out.append(f"{row[0]:<{widths[0]}}  {row[1]:>{widths[1]}}  {row[2]:>{widths[2]}}  "
                    f"{row[3]:<{widths[3]}}  {row[4]}")
     return "\n".join(out)
+
+
+def operating_table(block):
+    """VBC and VCE of every npn13G2 role at every corner and temperature, as text."""
+    rows = block["operating"]["rows"]
+    keys = [key for key in ("vbc_q1", "vbc_q2", "vbc_ql", "vce_q1", "vce_q2") if key in rows[0]]
+    head = f"{'corner':<11} {'temp C':>6} " + " ".join(f"{key.upper():>8}" for key in keys)
+    out = ["npn13G2 operating points (V): VBC worst over 2.60 to 3.63 V, VCE at 3.63 V", head]
+    for row in rows:
+        out.append(f"{row['corner']:<11} {row['temp_c']:>6g} "
+                   + " ".join(f"{row[key]:>8.4f}" for key in keys))
+    return "\n".join(out)

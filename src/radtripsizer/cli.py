@@ -31,6 +31,7 @@ def _size(spec, paths):
     sized.update(budgets.size(sized, spec, paths["runs"] / "block"))
     record.save(sized, paths["record"])
     print(sizing.summary(sized))
+    print(budgets.operating_table(sized))
     print(budgets.table(sized))
     return sized
 
