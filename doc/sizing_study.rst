@@ -114,6 +114,40 @@ off devices where unit off units would need 166, and its residual imbalance
 of 61 pA is below one Nx = 8 device (396 pA at 125 C). No point reaches the
 20000 um2 area stretch with the divider and the strings added (section 5).
 
+The delay does not separate the options that meet the sigma budget. Every
+npn13G2 unit on VIN adds about 4.4 fF of base capacitance, K (N + 1) units
+in either layout, and the divider's time constant at VIN follows from it. The
+table below gives the falling rail step from 3.63 V of the divider alone for
+the three points that meet the sigma budget, with the 2.064 Mohm string of
+``uvlo_core`` (``frontend.divider_tau`` and ``frontend.rail_time`` on the
+records of run A1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Units on VIN
+     - Time constant (ns)
+     - Rail step (ns)
+   * - Tiles, N = 8, K = 25
+     - 225
+     - 467
+     - 1364
+   * - Devices, N = 8, K = 49
+     - 441
+     - 915
+     - 2674
+   * - Devices, N = 10, K = 49
+     - 539
+     - 1118
+     - 3268
+
+Each of them exceeds the 1000 ns delay limit on the divider alone, so the
+block needs the feed-forward capacitor across the upper leg (DR-15) or a
+lower string resistance whatever the array, and the capacitor that removes
+the term grows with the base capacitance by some 0.5 pF between the first two
+rows.
+
 3 Mismatch
 ==========
 
