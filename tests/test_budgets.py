@@ -36,6 +36,12 @@ def test_calibration_factor_of_the_option():
     assert budgets.calibration_factor({"layout": "tiles", "n": 8}, table)[0] == 1.1
 
 
+@pytest.mark.parametrize("factor", [0.31, 2.99])
+def test_calibration_factor_just_inside_its_range(factor):
+    table = {"options": [{"layout": "tiles", "n": 8, "factor": factor}]}
+    assert budgets.calibration_factor({"layout": "tiles", "n": 8}, table)[0] == factor
+
+
 @pytest.mark.parametrize("factor", [0.3, 3.0, "1.0", None])
 def test_calibration_factor_out_of_range_fails(factor):
     table = {"options": [{"layout": "tiles", "n": 8, "factor": factor}]}

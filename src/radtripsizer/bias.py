@@ -1,19 +1,14 @@
 # ------------------------------------------------------------------------------
 # bias.py    Divider, cascodes, MH and the core's operating points
 # ------------------------------------------------------------------------------
-import itertools
 import math
 from pathlib import Path
 
 from radtripsizer import netlist, ngspice, sizing
+from radtripsizer.kit import CORNERS
 from radtripsizer.record import significant as _round
 from radtripsizer.vbe import tag
 
-# corners as MOS_HBT_RES, each with its three library sections
-CORNERS = {"tt": ("mos_tt", "hbt_typ", "res_typ")}
-SLOW_FAST = itertools.product(("ss", "ff"), ("wcs", "bcs"), ("wcs", "bcs"))
-CORNERS.update({f"{mos}_{hbt}_{res}": (f"mos_{mos}", f"hbt_{hbt}", f"res_{res}")
-                for mos, hbt, res in SLOW_FAST})
 TEMPS_C = (-40.0, 27.0, 125.0)
 
 # supply points: lowest falling trip, highest rising trip, top of the supply

@@ -26,10 +26,6 @@ SIGNOFF_MIN        = 35.0
 # the quiescent point of the current budget
 BUDGET_POINT = {"res": "bcs", "temp_c": 125.0, "vdd_v": 3.63}
 
-# Off units carry their base on their emitter, so their rating is the
-# collector-base breakdown, and only Q1 and Q2 are held to the VCE line.
-CONDUCTING = ("q1", "q2")
-
 CALIBRATION = "hbt_calibration.json"
 
 
@@ -202,7 +198,7 @@ def lines(record, block):
     extremes = operating["extremes"]
     point = flows["budget_point"]
     vbc = max(extremes[key]["value"] for key in extremes if key.startswith("vbc_"))
-    vce_key = max((f"vce_{role}" for role in CONDUCTING), key=lambda key: extremes[key]["value"])
+    vce_key = max((f"vce_{role}" for role in bias.CONDUCTING), key=lambda key: extremes[key]["value"])
     vce = extremes[vce_key]
     headroom = headroom_ss_cold(operating, front["vsg_mp1_ss_m40_v"])
     drift = drift_terms(record, block)

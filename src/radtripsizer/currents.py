@@ -2,7 +2,6 @@
 # currents.py    Quiescent current, leakage shift, leakage and area budget
 # ------------------------------------------------------------------------------
 import argparse
-import itertools
 import json
 import math
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from radtripsizer import equations, layout, netlist, ngspice, sizing, tech, vbe
+from radtripsizer.kit import CORNERS
 from radtripsizer.record import RecordError, q2_devices, validate
 from radtripsizer.record import load as load_record
 
@@ -20,12 +20,6 @@ VDD_POINTS = (2.5, 3.3, 3.63)
 TEMPS_C    = (-40.0, 27.0, 125.0)
 TEMP_HOT_C = 125.0
 
-# corners read MOS_HBT_RES: typical, and every slow and fast combination
-CORNERS = {
-    "tt": ("mos_tt", "hbt_typ", "res_typ"),
-    **{f"{mos}_{hbt}_{res}": (f"mos_{mos}", f"hbt_{hbt}", f"res_{res}")
-       for mos, hbt, res in itertools.product(("ss", "ff"), ("wcs", "bcs"), ("wcs", "bcs"))},
-}
 HBT_CORNERS = ("hbt_typ", "hbt_wcs", "hbt_bcs")
 RES_CORNERS = ("res_typ", "res_wcs", "res_bcs")
 

@@ -4,7 +4,7 @@
 import math
 import re
 
-from radtripsizer import netlist, ngspice
+from radtripsizer import netlist, ngspice, tech
 from radtripsizer.record import rounded
 
 # ------------------------------------------------------------------------------
@@ -21,7 +21,6 @@ BETA_MISMATCH_UM = {"pmos": 0.004, "nmos": 0.005}
 
 WIDTH_MIN_UM  = 0.3
 LENGTH_MIN_UM = 0.5
-GRID_UM       = 0.005
 
 # ------------------------------------------------------------------------------
 # Corners and operating conditions
@@ -413,10 +412,6 @@ def latch_nodes(points, skew, vdd):
 # Search over alpha, load, M and the gain-stage units
 # ------------------------------------------------------------------------------
 
-def _snap(value):
-    return round(round(value / GRID_UM) * GRID_UM, 4)
-
-
 def search_probes(diode_a, flips):
     """Load and gain-stage NMOS candidates at the diode current, MP7 and MP8 at their flips."""
     probes = []
@@ -518,7 +513,7 @@ def search(cores, latch, skew, tau, trips, divider_gain, runs_dir):
                 if alpha - spread < ALPHA_WINDOW[0] or alpha + spread > ALPHA_WINDOW[1]:
                     continue
                 for shrink in GAIN_SHRINKS:
-                    gain_w, gain_l = _snap(w / shrink), _snap(l / shrink)
+                    gain_w, gain_l = tech.snap(w / shrink), tech.snap(l / shrink)
                     if gain_w < WIDTH_MIN_UM or gain_l < LENGTH_MIN_UM:
                         continue
                     gain_p = _scaled(slow[tag], w, l, gain_w, gain_l)
@@ -565,7 +560,7 @@ def devices(design, skew):
     gain_w, gain_l = design["gain_p"]
     n_w, n_l = design["gain_n"]
     pre, post = skew["pre"]["ratio"], skew["post"]["ratio"]
-    cross_w = _snap(alpha * w)
+    cross_w = tech.snap(alpha * w)
     rows = [
         # latch load
         ("MP1",  "pmos", w, l, 1, "D1 D1 VDD VDD"),
@@ -617,7 +612,7 @@ def final_probes(design, diode_a, vdd):
     n_w, n_l = design["gain_n"]
     return [
         {"tag": "mp1", "type": "pmos", "w": w, "l": l, "current": diode_a},
-        {"tag": "mp3", "type": "pmos", "w": _snap(design["alpha"] * w), "l": l,
+        {"tag": "mp3", "type": "pmos", "w": tech.snap(design["alpha"] * w), "l": l,
          "gate_of": "mp1", "drain_of": "mp1"},
         {"tag": "mn1", "type": "nmos", "w": n_w, "l": n_l, "current": diode_a},
         {"tag": "mp5", "type": "pmos", "w": gain_w, "l": gain_l, "gate_of": "mp1", "vds": vdd / 2},

@@ -1,10 +1,19 @@
 # ------------------------------------------------------------------------------
 # kit.py    Locations of the IHP SG13G2 kit on this machine
 # ------------------------------------------------------------------------------
+import itertools
 import os
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+
+# the nine corners as MOS_HBT_RES, each with its library sections in
+# cornerMOShv.lib, cornerHBT.lib and cornerRES.lib
+CORNERS = {
+    "tt": ("mos_tt", "hbt_typ", "res_typ"),
+    **{f"{mos}_{hbt}_{res}": (f"mos_{mos}", f"hbt_{hbt}", f"res_{res}")
+       for mos, hbt, res in itertools.product(("ss", "ff"), ("wcs", "bcs"), ("wcs", "bcs"))},
+}
 
 
 class KitError(Exception):

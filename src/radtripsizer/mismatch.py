@@ -11,14 +11,11 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from radtripsizer import kit, netlist, ngspice, record, sizing, spec
+from radtripsizer import equations, kit, netlist, ngspice, record, sizing, spec
 
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
-
-BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
-KELVIN           = 273.15
 
 # qarea = agauss(1, 0.1) of every npn13G2 instance, whatever its Nx
 AREA_SIGMA = 0.1
@@ -62,7 +59,7 @@ def _finite(name, value):
 
 
 def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_Q * (temp_c + KELVIN)
+    return equations.K_OVER_Q * equations.kelvin(temp_c)
 
 
 # ------------------------------------------------------------------------------
