@@ -137,7 +137,7 @@ layout, so they stay open.
        npn13G2 at all nine corners and three temperatures during sizing, and
        every VBC is at most 0 (``tests/test_bias.py``
        ``test_every_vbc_at_most_zero``). The VCE line at 3.63 V is missed by
-       up to 0.08 V. The ramp bench at ss and 125 C needs the block netlist.
+       0.015 V on ``uvlo_core`` (sizing study, run M1). The ramp bench at ss and 125 C needs the block netlist.
        Open (``uvlo:spec:trip_rise``).
    * - DR-5 (medium)
      - A two-inverter buffer fed from PGOOD opens MH while PGOOD is high, and

@@ -102,9 +102,9 @@ The choice is made by ``radtripsizer.arrays.choose``. A point must meet the
 and of those the smallest array area is taken. The instance limit is the
 run-time budget by count. The 1 ms ramp of the core takes 7 to 15 ms of wall
 time an instance on this machine, so 400 instances keep it at 6 s or below,
-under a third of the block's 20 s ramp budget. Wall times vary by up to 40 % from
-run to run here (devices N = 8, K = 9 read 1.1, 1.6 and 2.5 s in three runs),
-so the count, not the time, decides.
+under a third of the block's 20 s ramp budget. Wall times vary by up to 40 % from run to run here (devices N = 8, K = 9
+read 1.1 s in run A1 and 1.6 and 2.5 s in the two runs A0), so the count, not
+the time, decides.
 
 Three points meet the sigma budget. Tiles of N = 8 at K = 25 (16.9 mV) need
 608 instances and a ramp of 8.7 s. Devices of N = 10 at K = 49 (14.9 mV)
@@ -115,7 +115,8 @@ of 61 pA is below one Nx = 8 device (396 pA at 125 C). No point reaches the
 20000 um2 area stretch with the divider and the strings added (section 5).
 
 The delay does not separate the options that meet the sigma budget. Every
-npn13G2 unit on VIN adds about 4.4 fF of base capacitance, K (N + 1) units
+npn13G2 unit on VIN adds about 4.4 fF of base capacitance (radtripsizer
+architecture, section 1.2), K (N + 1) units
 in either layout, and the divider's time constant at VIN follows from it. The
 table below gives the falling rail step from 3.63 V of the divider alone for
 the three points that meet the sigma budget, with the 2.064 Mohm string of
@@ -228,9 +229,9 @@ order, so their ratios are not independent.
 The first-order formula reads 2 to 8 % low at every point. The earlier
 estimate of 21 mV for tiles of N = 8 at K = 25 (the first probe of the
 architecture) is not confirmed: this core gives 15.2 mV over 100 samples.
-With 40 samples (seeds 1 to 40) the same points scatter by up to 17 % from
-the formula, within the 11 % relative spread of a 40-sample estimate and its
-tails. Every run of ``radtripsizer predict`` also holds the calibrated term
+With 40 samples (seeds 1 to 40, run C0) the same points scatter by up to
+27 % from the formula, the 11 % relative spread of a 40-sample estimate and
+its tails. Every run of ``radtripsizer predict`` also holds the calibrated term
 of its own core against a 40-sample Monte Carlo (section 4).
 
 4 Predictions against ngspice
@@ -413,6 +414,13 @@ Every figure above names one of these runs, all taken on 2026-12-24 on an
      - ``python -m radtripsizer.arrays specs/uvlo.toml --sizes 9,25,49
        --shared`` with a record of ``uvlo_core`` sized by the same code; the
        points one after another on a quiet machine
+   * - A0
+     - two earlier runs of ``python -m radtripsizer.arrays`` on the
+       devices points with the same off devices, used here for their ramp
+       times only
+   * - C0
+     - ``python -m radtripsizer.mismatch specs/uvlo.toml --jobs 3``, 40
+       samples a point (seeds 1 to 40), the first calibration run
    * - C1
      - ``python -m radtripsizer.mismatch specs/uvlo.toml --jobs 7 --count 100
        --write src/radtripsizer/data/hbt_calibration.json`` (as ``make
