@@ -14,13 +14,14 @@ export OMP_NUM_THREADS := 1
 
 JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: uvlo records cells gds geometry arrays calibrate test signoff venv clean
+.PHONY: uvlo records cells block gds geometry arrays calibrate test signoff venv clean
 
 # ------------------------------------------------------------------------------
 # Core cells and the specification that sizes each
 # ------------------------------------------------------------------------------
 
 CELLS := uvlo_core uvlo_core_k9 uvlo_core_n4
+BLOCK := uvlo
 
 SPEC_uvlo_core    := $(SPEC)
 SPEC_uvlo_core_k9 := specs/uvlo_k9.toml
@@ -42,7 +43,7 @@ ALL := $(CELLS:%=all-%)
 
 uvlo: venv
 	$(MAKE) --no-print-directory -j$(JOBS) -O $(ALL)
-	cp $(RECORDS) $(CELLS:%=$(BUILD)/cells/%.spice) cells/
+	cp $(RECORDS) $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/$(BLOCK).spice cells/
 
 $(ALL): all-%: | venv
 	$(TOOL) all $(SPEC_$*) --build $(BUILD)
@@ -51,6 +52,11 @@ $(ALL): all-%: | venv
 .SECONDEXPANSION:
 $(BUILD)/cells/%.sizing.json: $$(SPEC_$$*) $(SIZING) | venv
 	$(TOOL) size $(SPEC_$*) --build $(BUILD)
+
+# the block netlist from the record of the chosen core, into cells/
+block: | venv
+	$(TOOL) netlist $(SPEC) --build $(BUILD)
+	cp $(BUILD)/cells/$(BLOCK).spice cells/
 
 $(BUILD)/gds/%.gds: | $(BUILD)/cells/%.sizing.json
 	$(TOOL) layout $(SPEC_$*) --build $(BUILD)

@@ -63,7 +63,7 @@ def test_only_kit_devices_as_subcircuits(text):
     for row in instances(text):
         assert row[0].startswith("X")
         if row[0].startswith("XQ"):
-            assert row[5:] == ["npn13G2", "Nx=1"]
+            assert row[5:] == ["npn13G2", "Nx=1", "selft=0"]
         else:
             assert row[4:] == ["rhigh", "w=2e-6", "l=13e-6", "b=0"]
 
@@ -200,7 +200,7 @@ def test_off_device_lines_in_plan_order(tmp_path):
     record["array"]["off_nx"] = 8
     rows = instances(netlist.write(record, tmp_path / "d9.spice").read_text())
     assert [" ".join(row) for row in by_prefix(rows, "XQL")] == [
-        f"XQL_{index} C1 VSS VSS VSS npn13G2 Nx=8" for index in range(1, 8)]
+        f"XQL_{index} C1 VSS VSS VSS npn13G2 Nx=8 selft=0" for index in range(1, 8)]
 
     # numbered from the bottom row, left to right, as the plan places them
     plan = layout.array_plan(record)

@@ -6,6 +6,7 @@ from importlib import resources
 from pathlib import Path
 
 from radtripsizer import bias, currents, frontend, mismatch, netlist
+from radtripsizer import block as blocklib
 from radtripsizer.record import rounded
 
 # targets of the budget table
@@ -71,7 +72,8 @@ def mos_devices(block):
     """(type, W, L) of every MOS instance of the block, repeated by count."""
     kinds = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
     out = []
-    for device in block["frontend"]["devices"].values():
+    tables = [block["frontend"]["devices"], block.get("block", {}).get("devices", {})]
+    for device in (device for table in tables for device in table.values()):
         out += [(kinds[device["device"]], device["w_um"], device["l_um"])] * device["count"]
     cascode, switch = block["cascode"], block["mh"]
     out += [("nmos", cascode["w_um"], cascode["l_um"])] * 2
@@ -97,7 +99,7 @@ def size(record, spec, runs_dir, calibration=None):
     front = frontend.size(record, runs_dir, divider_ohm=divider["total_ohm"],
                           trip_rise_v=trip_v, hysteresis_v=hysteresis_mv * 1e-3)
     block = {"divider": divider, "cascode": operating["cascode"], "mh": operating["switch"],
-             "frontend": front}
+             "frontend": front, "block": blocklib.size(divider)}
     devices = mos_devices(block)
 
     # currents, leakage and area

@@ -10,9 +10,10 @@ from radtripsizer.kit import KitError
 from radtripsizer.record import RecordError
 
 
-def _paths(build, cell):
+def _paths(build, cell, block):
     build = Path(build)
     return {
+        "block":   build / "cells" / f"{block}.spice",
         "record":  build / "cells" / f"{cell}.sizing.json",
         "netlist": build / "cells" / f"{cell}.spice",
         "gds":     build / "gds" / f"{cell}.gds",
@@ -36,11 +37,14 @@ def _size(spec, paths):
     return sized
 
 
-def _netlist(paths):
+def _netlist(spec, paths):
     from radtripsizer import netlist, record
     sized = record.load(paths["record"])
     netlist.write(sized, paths["netlist"])
     print(f"netlist: {paths['netlist']}")
+    if not spec.core_only:
+        netlist.write_block(sized, paths["block"], spec.block)
+        print(f"netlist: {paths['block']}")
 
 
 def _layout(paths):
@@ -100,12 +104,12 @@ def main(argv=None):
                 currents.CurrentsError, frontend.FrontendError, mismatch.MismatchError,
                 prediction.PredictionError, predictions.PredictionsError)
 
-    paths = _paths(args.build, spec.cell)
+    paths = _paths(args.build, spec.cell, spec.block)
     try:
         if args.step in ("size", "all"):
             _size(spec, paths)
         if args.step in ("netlist", "all"):
-            _netlist(paths)
+            _netlist(spec, paths)
         if args.step in ("layout", "all"):
             _layout(paths)
         if args.step in ("predict", "all"):

@@ -74,8 +74,8 @@ SKEW_CURRENT  = 1e-9        # latch devices at power-up, weak inversion
 # latch and switch units: (type, W, L) in um
 UNITS = {
     "pre_input":  ("pmos", 1.0, 0.5),
-    "pre_hold_n": ("nmos", 0.3, 10.0),
-    "pre_hold_p": ("pmos", 0.3, 2.0),
+    "pre_hold_n": ("nmos", 0.3, 2.0),
+    "pre_hold_p": ("pmos", 0.3, 1.0),
     "post_input": ("nmos", 2.0, 0.5),
     "post_n":     ("nmos", 0.3, 2.0),
     "post_p":     ("pmos", 0.5, 1.0),
@@ -580,9 +580,10 @@ def devices(design, skew):
         ("MN2",  "nmos", n_w, n_l, 1, "NB NB VSS VSS"),
         ("MN2O", "nmos", n_w, n_l, m, "GB NB VSS VSS"),
 
-        # bias switches
-        ("MSW1", *UNITS["switch"], 1, "SA PL VDD VDD"),
-        ("MSW2", *UNITS["switch"], 1, "SB PLB VDD VDD"),
+        # bias switches, handed over by the MH buffer once PGOOD has flipped,
+        # so that the passed branch keeps driving until the decision is whole
+        ("MSW1", *UNITS["switch"], 1, "SA HBN VDD VDD"),
+        ("MSW2", *UNITS["switch"], 1, "SB HB VDD VDD"),
 
         # pre-latch, skewed toward PL low
         ("MP7",  *UNITS["pre_input"], 1, "PL GA VDD VDD"),

@@ -41,6 +41,7 @@ class Spec:
     cell:              str
     array:             str
     leakage_balance:   bool
+    core_only:         bool = False
 
     @property
     def trip_fall_v(self):
@@ -84,6 +85,7 @@ SCHEMA = {
         "current_ua":        float,
         "resistor_width_um": float,
         "leakage_balance":   bool,
+        "core_only":         bool,
     },
 }
 
@@ -93,6 +95,7 @@ DEFAULTS = {
     "core.cell":            None,
     "core.array":           "tiles",
     "core.leakage_balance": False,
+    "core.core_only":       False,
 }
 
 
@@ -221,4 +224,5 @@ def load(path):
         cell=cell,
         array=array,
         leakage_balance=core.get("leakage_balance", DEFAULTS["core.leakage_balance"]),
+        core_only=core.get("core_only", DEFAULTS["core.core_only"]),
     )

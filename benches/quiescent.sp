@@ -1,0 +1,19 @@
+uvlo quiescent: supply current settled at {vdd}
+* ------------------------------------------------------------------------------
+* quiescent.sp    Settled supply current of the uvlo block
+* ------------------------------------------------------------------------------
+.options klu gmin=1e-14 method=gear maxord=2 reltol=1e-4
+
+* up in 20 us, settled for 100 us, then averaged over the last 100 us
+Vdd  VDD 0 pwl(0 0 1u 0 21u {vdd})
+Xdut VDD 0 PGOOD uvlo
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 221u 0 1u
+wrdata quiescent.txt i(vdd)
+.endc
+
+.end

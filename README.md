@@ -88,8 +88,9 @@ names the field, before anything in the build folder is touched. Run it as
 |--------------------|---------------------------------------------------------------------|
 | `specs/`           | Trip specifications                                                  |
 | `src/radtripsizer` | The tool                                                             |
-| `cells/`           | Generated sizing records and netlists, committed with their generator |
-| `doc/`             | Sizing study, design review table and the array options              |
+| `cells/`           | Generated sizing records and netlists (the core cells and the `uvlo` block), committed with their generator |
+| `benches/`         | ngspice decks of the block (ramp, quiescent) and `measure.py`, which turns their waveforms into figures |
+| `doc/`             | Sizing study, design review table, array options and the block netlist |
 | `signoff/`         | Sign-off configuration, the locked specification table and the pending list |
 | `tests/`           | pytest cases (`tests/cases/`), fixtures and planted faults (`tests/faults/`) |
 | `build/`           | Everything built: GDS, run folders, sign-off logs (never committed)  |
