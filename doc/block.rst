@@ -58,8 +58,9 @@ trip_fall. ``benches/quiescent.sp`` brings VDD to {vdd} in 20 us, and
 3 Open items
 ------------
 
-The benches are not yet part of ``signoff/uvlo.toml``. In a run of the ramp
-bench at the five corners tt, ss_wcs_wcs, ff_bcs_bcs, ss_bcs_wcs and
+The benches are not yet part of ``signoff/uvlo.toml``. In a scratch run of the
+ramp bench, with the model lines, temperature and netlist added by a wrapper
+that is not in the repository, at the five corners tt, ss_wcs_wcs, ff_bcs_bcs, ss_bcs_wcs and
 ff_wcs_bcs and three temperatures, 2 of the 15 runs stop in ngspice with
 "timestep too small" at a latch decision (tt and ff_bcs_bcs at 125 C), and
 the convergence options tried so far only move the failure. The other 13 runs
