@@ -105,10 +105,13 @@ def test_mos_list_repeats_each_count():
     block = {"frontend": {"devices": {
                  "MP1": {"device": "sg13_hv_pmos", "w_um": 0.7, "l_um": 20.0, "count": 1},
                  "MN3": {"device": "sg13_hv_nmos", "w_um": 0.3, "l_um": 10.0, "count": 2}}},
+             "block": {"devices": {
+                 "MD1": {"device": "sg13_hv_nmos", "w_um": 10.0, "l_um": 1.0, "count": 1}}},
              "cascode": {"w_um": 10.0, "l_um": 1.0}, "mh": {"w_um": 7.0, "l_um": 0.45}}
     assert budgets.mos_devices(block) == [("pmos", 0.7, 20.0), ("nmos", 0.3, 10.0),
                                           ("nmos", 0.3, 10.0), ("nmos", 10.0, 1.0),
-                                          ("nmos", 10.0, 1.0), ("nmos", 7.0, 0.45)]
+                                          ("nmos", 10.0, 1.0), ("nmos", 10.0, 1.0),
+                                          ("nmos", 7.0, 0.45)]
 
 
 # ------------------------------------------------------------------------------

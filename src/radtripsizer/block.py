@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------------------
 # block.py    Hysteresis buffer, handover resets and low-supply clamp
 # ------------------------------------------------------------------------------
+from radtripsizer.frontend import MODEL
 from radtripsizer.record import RecordError
-
-MODEL = {"pmos": "sg13_hv_pmos", "nmos": "sg13_hv_nmos"}
 
 # The clamp detector sits on a tap inside RC at this fraction of VDD (PGOOD
 # low). The 10/1 detector against the 0.3/50 pull-up then releases at 2.1 to

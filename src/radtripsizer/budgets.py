@@ -72,7 +72,7 @@ def mos_devices(block):
     """(type, W, L) of every MOS instance of the block, repeated by count."""
     kinds = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
     out = []
-    tables = [block["frontend"]["devices"], block.get("block", {}).get("devices", {})]
+    tables = [block["frontend"]["devices"], block["block"]["devices"]]
     for device in (device for table in tables for device in table.values()):
         out += [(kinds[device["device"]], device["w_um"], device["l_um"])] * device["count"]
     cascode, switch = block["cascode"], block["mh"]

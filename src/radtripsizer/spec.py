@@ -41,7 +41,7 @@ class Spec:
     cell:              str
     array:             str
     leakage_balance:   bool
-    core_only:         bool = False
+    core_only:         bool
 
     @property
     def trip_fall_v(self):
