@@ -244,7 +244,8 @@ def test_load_line_against_transient(sized, tmp_path):
     assert 0.5 <= check["ratio"] <= 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="at 6 mV of load sigma the latch-load line alone "
-                   "takes about 820 ns at ss, -40 C and the rising step about 1210 ns")
+@pytest.mark.xfail(strict=True, reason="the latch-load line alone takes about 1640 ns at "
+                   "ss, -40 C with the 8/14 load sized for the steered current (DR-18), "
+                   "and the falling step about 4780 ns against 700 ns")
 def test_delay_budget_closes(sized):
     frontend.check_budget(sized)

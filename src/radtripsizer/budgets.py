@@ -229,6 +229,10 @@ def lines(record, block):
               f"{vce_key[-2:].upper()} at {vce['corner']}, {vce['temp_c']:g} C"),
         _line("headroom at ss, -40 C", headroom, "V", HEADROOM_V, headroom <= HEADROOM_V,
               f"VSG(MP1) {front['vsg_mp1_ss_m40_v']:.3f} V + VDSAT(MC) + VC at 2.60 V"),
+        _line("VSG(MP1) steered, hot", front["vsg_mp1_steered_v"], "V",
+              frontend.STEERED_VSG_MAX_V, front["vsg_mp1_steered_v"] <= frontend.STEERED_VSG_MAX_V,
+              f"both collector currents ({front['steered_a'] * 1e6:.3g} uA) through MP1 "
+              f"at ss, bcs, bcs, 125 C and 2.90 V"),
         _line("delay, worst step", front["delay"]["worst_ns"], "ns", DELAY_NS,
               front["delay"]["worst_ns"] <= DELAY_NS,
               f"{front['delay']['worst_step']} step at ss, wcs, wcs, -40 C, largest line "

@@ -31,6 +31,11 @@ LENGTH_MIN_UM = 0.5
 TYPICAL = ("mos_tt", "hbt_typ", "res_typ", 27.0)
 SLOW    = ("mos_ss", "hbt_wcs", "res_wcs", -40.0)
 
+# Once the load has steered, one diode carries both collector currents. The
+# core current is largest at low rhigh and hot, where the slow PMOS also needs
+# the largest VSG, so the steered headroom is checked there.
+HOT     = ("mos_ss", "hbt_bcs", "res_bcs", 125.0)
+
 TRIP_RISE_V   = 2.90
 HYSTERESIS_V  = 0.150
 STEP_V        = 0.050       # delay steps end this far past a trip
@@ -56,12 +61,13 @@ DELAY_BUDGET_NS = 700.0
 LOAD_SIGMA_MV   = 6.0       # latch-load line of the RSS table
 GAIN_SIGMA_MV   = 2.0       # gain-stage mirror line
 VSG_MAX_V       = 1.30      # 2.60 V falling trip less 1.0 V collector and 0.3 V cascode
+STEERED_VSG_MAX_V = 1.40    # 2.90 V rising trip less 1.35 V hot collector and 0.15 V cascode
 
 ALPHA_CHOICES = (0.85, 0.82, 0.80, 0.78, 0.76)
 ALPHA_WINDOW  = (0.75, 0.90)
 ALPHA_SIGMAS  = 4.0
 
-LOAD_WIDTHS_UM  = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
+LOAD_WIDTHS_UM  = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
 LOAD_LENGTHS_UM = (2.0, 3.0, 5.0, 7.0, 10.0, 14.0, 20.0, 28.0, 40.0)
 GAIN_SHRINKS    = (1, 2, 3, 4, 6, 8)
 GAIN_N_SIZES_UM = ((0.5, 2.0), (0.5, 5.0), (1.0, 5.0), (1.0, 10.0), (2.0, 10.0), (2.0, 20.0))
@@ -492,6 +498,8 @@ def search(cores, latch, skew, tau, trips, divider_gain, runs_dir):
     """Least-delay design at the first alpha whose delay closes, else at any alpha."""
     hold = latch["slow"]["pre_hold_n"]["id"]
     flips = {"rise": 2 * skew["pre"]["ratio"] * hold, "fall": 2 * hold}
+    hot = probe(search_probes(steered_a(cores), {}), HOT, trips["rise"], runs_dir,
+                "front_search_hot")
     designs, open_alphas = [], []
     for alpha in ALPHA_CHOICES:
         diode = {corner: cores[corner]["ic_a"] / (1 + alpha) for corner in cores}
@@ -507,7 +515,7 @@ def search(cores, latch, skew, tau, trips, divider_gain, runs_dir):
         for i, w in enumerate(LOAD_WIDTHS_UM):
             for j, l in enumerate(LOAD_LENGTHS_UM):
                 tag = f"load_{i}_{j}"
-                if slow[tag]["vgs"] > VSG_MAX_V:
+                if slow[tag]["vgs"] > VSG_MAX_V or hot[tag]["vgs"] > STEERED_VSG_MAX_V:
                     continue
                 spread = ALPHA_SIGMAS * alpha_spread(typical[tag], w * l, alpha)
                 if alpha - spread < ALPHA_WINDOW[0] or alpha + spread > ALPHA_WINDOW[1]:
@@ -538,9 +546,15 @@ def search(cores, latch, skew, tau, trips, divider_gain, runs_dir):
             return _design(min(found), open_alphas)
         open_alphas.append(alpha)
     if not designs:
-        raise FrontendError(f"no load meets VSG <= {VSG_MAX_V} V, {LOAD_SIGMA_MV} mV and "
+        raise FrontendError(f"no load meets VSG <= {VSG_MAX_V} V, steered VSG <= "
+                            f"{STEERED_VSG_MAX_V} V, {LOAD_SIGMA_MV} mV and "
                             f"{GAIN_SIGMA_MV} mV at any alpha of {ALPHA_CHOICES}")
     return _design(min(designs), open_alphas)
+
+
+def steered_a(cores):
+    """Current of one load diode once steered: both collector currents at the hot corner."""
+    return 2 * cores["hot"]["ic_a"]
 
 
 def _design(entry, open_alphas):
@@ -661,7 +675,8 @@ def size(record, runs_dir, divider_ohm=DIVIDER_OHM, trip_rise_v=TRIP_RISE_V,
 
     # core at both corners
     cores = {"typical": core_transconductance(record, runs_dir, TYPICAL, "front_core_typical"),
-             "slow":    core_transconductance(record, runs_dir, SLOW, "front_core_slow")}
+             "slow":    core_transconductance(record, runs_dir, SLOW, "front_core_slow"),
+             "hot":     core_transconductance(record, runs_dir, HOT, "front_core_hot")}
     for core in cores.values():
         core["delta_ic_a"] = core["gm_a_per_v"] * STEP_V / divider_gain
 
@@ -685,6 +700,8 @@ def size(record, runs_dir, divider_ohm=DIVIDER_OHM, trip_rise_v=TRIP_RISE_V,
                  trips["fall"], runs_dir, "front_final_slow")
     typical = probe(final_probes(design, diode["typical"], trips["rise"]), TYPICAL,
                     trips["rise"], runs_dir, "front_final_typical")
+    steered = probe(final_probes(design, steered_a(cores), trips["rise"])[:1], HOT,
+                    trips["rise"], runs_dir, "front_final_hot")
 
     # delay at the slow cold corner
     caps = _caps(alpha, m, slow["mp1"], slow["mp5"], slow["mn1"],
@@ -746,6 +763,8 @@ def size(record, runs_dir, divider_ohm=DIVIDER_OHM, trip_rise_v=TRIP_RISE_V,
         "skew": skew,
         "vsg_mp1_ss_m40_v": slow["mp1"]["vgs"],
         "vsg_mp1_tt_27_v": typical["mp1"]["vgs"],
+        "vsg_mp1_steered_v": steered["mp1"]["vgs"],
+        "steered_a": steered_a(cores),
         "core": cores,
         "diode_a": diode,
         "delay": {
