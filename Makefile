@@ -31,7 +31,7 @@ RECORDS := $(CELLS:%=$(BUILD)/cells/%.sizing.json)
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING  := $(wildcard src/radtripsizer/decks/*.sp src/radtripsizer/data/*.json) \
            $(foreach module,spec record kit ngspice vbe equations sizing netlist layout \
-                     bias frontend currents mismatch budgets, src/radtripsizer/$(module).py)
+                     bias frontend currents mismatch budgets block cli, src/radtripsizer/$(module).py)
 
 # one job a cell: size, netlist, layout and predictions
 ALL := $(CELLS:%=all-%)
@@ -53,8 +53,9 @@ $(ALL): all-%: | venv
 $(BUILD)/cells/%.sizing.json: $$(SPEC_$$*) $(SIZING) | venv
 	$(TOOL) size $(SPEC_$*) --build $(BUILD)
 
-# the block netlist from the record of the chosen core, into cells/
-block: | venv
+# the block netlist from the record of the chosen core, into cells/; the
+# record is sized again when a sizing source is newer
+block: $(BUILD)/cells/uvlo_core.sizing.json | venv
 	$(TOOL) netlist $(SPEC) --build $(BUILD)
 	cp $(BUILD)/cells/$(BLOCK).spice cells/
 

@@ -20,7 +20,9 @@ tran 0.1u 1171u 0 2u
 meas tran coarse_rise find v(vdd) when v(pgood)=v(half) rise=1 td=25u
 meas tran coarse_fall find v(vdd) when v(pgood)=v(half) fall=1 td=596u
 
-* slow pass: 0.1 V/ms through each window, 10 V/ms elsewhere
+* slow pass: 0.1 V/ms through each window, 2 V/ms elsewhere. At 10 V/ms the
+* 2 us steps let both latches flip without cause in some runs, while the same
+* point with another stop time did not, so the faster segments are not used.
 let rlo = coarse_rise - 0.06
 let rhi = coarse_rise + 0.015
 let fhi = coarse_fall + 0.06
@@ -43,13 +45,13 @@ end
 if flo > fhi - 0.02
   let flo = fhi - 0.02
 end
-let t1 = 22e-6 + (rlo - 2.5) * 1e-4
+let t1 = 22e-6 + (rlo - 2.5) * 5e-4
 let t2 = t1 + (rhi - rlo) * 1e-2
-let t3 = t2 + 1e-6 + (3.63 - rhi) * 1e-4
+let t3 = t2 + 1e-6 + (3.63 - rhi) * 5e-4
 let t4 = t3 + 20e-6
-let t5 = t4 + 1e-6 + (3.63 - fhi) * 1e-4
+let t5 = t4 + 1e-6 + (3.63 - fhi) * 5e-4
 let t6 = t5 + (fhi - flo) * 1e-2
-let t7 = t6 + 1e-6 + (flo - 2.5) * 1e-4
+let t7 = t6 + 1e-6 + (flo - 2.5) * 5e-4
 let tstop = t7 + 5e-6
 set tturn = "$&t4"
 alter @vdd[pwl] = [ 0 0 1e-6 0 21e-6 2.5 $&t1 $&rlo $&t2 $&rhi $&t3 3.63 $&t4 3.63 $&t5 $&fhi $&t6 $&flo $&t7 2.5 ]

@@ -15,9 +15,12 @@ before it runs.
 | Command     | What it does                                                                      |
 |-------------|-----------------------------------------------------------------------------------|
 | `make uvlo` | Runs the tool on the default specification `specs/uvlo.toml` and on the two study cores of `specs/uvlo_k9.toml` and `specs/uvlo_n4.toml`, and installs the generated records and netlists in `cells/` |
-| `make test` | Builds every record, netlist and layout from source into `build/`, holds each record's predictions against ngspice, runs the geometry proofs on every layout and passes the tests |
+| `make test` | Builds every record, netlist and layout from source into `build/`, holds each record's predictions against ngspice, runs the geometry proofs on every layout and passes the tests, which include block bench runs at single corners |
 
-`make signoff` runs `signoff run signoff/uvlo.toml` and prints its wall time.
+`make block` writes the block netlist `cells/uvlo.spice` from the record of
+the chosen core, and sizes that record again first when a sizing source is
+newer. `make signoff` runs `signoff run signoff/uvlo.toml` and prints its wall
+time.
 `make geometry` runs the centroid and guard-ring proofs on the built layouts.
 `make arrays` measures the array options and `make calibrate` reruns the core
 Monte Carlo behind the committed HBT calibration (both outside CI).
@@ -25,7 +28,7 @@ Monte Carlo behind the committed HBT calibration (both outside CI).
 sign-off whole and prints `signoff/pending`.
 
 The default core `uvlo_core` is the array that the sizing study chose
-(doc/sizing_study.rst). Two further cores are sized and predicted in every
+(uvlo sizing study, section 2). Two further cores are sized and predicted in every
 run. `uvlo_core_k9` is nine tiles of the N = 8 pattern with 63 off units on
 Q1's collector and is signed off beside `uvlo_core`. `uvlo_core_n4` is one
 tile of the N = 4 pattern, the first core of the project, and is sized and
@@ -89,7 +92,7 @@ names the field, before anything in the build folder is touched. Run it as
 | `specs/`           | Trip specifications                                                  |
 | `src/radtripsizer` | The tool                                                             |
 | `cells/`           | Generated sizing records and netlists (the core cells and the `uvlo` block), committed with their generator |
-| `benches/`         | ngspice decks of the block (ramp, quiescent) and `measure.py`, which turns their waveforms into figures |
+| `benches/`         | ngspice decks of the block (ramp, quiescent), which `signoff` runs on the block netlist, and `measure.py`, which turns their waveforms into figures |
 | `doc/`             | Sizing study, design review table, array options and the block netlist |
 | `signoff/`         | Sign-off configuration, the locked specification table and the pending list |
 | `tests/`           | pytest cases (`tests/cases/`), fixtures and planted faults (`tests/faults/`) |
