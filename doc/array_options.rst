@@ -138,7 +138,7 @@ passed on every built point.
 
 The devices rows of this run were built with QL of unit size, before the
 off devices of Nx = N, so they carry more QL and instances than the array
-that the tool now draws. The sizing study (doc/sizing_study.rst) gives the
+that the tool now draws. The uvlo sizing study (section 2) gives the
 figures of the current arrays. Each transient took 1008 time points. The ramp time grows with the instance
 count, and the devices option at K = 25 takes less than a third of the time of
 N = 8 tiles at the same K. The block's ramp bench is a different stimulus with

@@ -13,7 +13,7 @@ The core of the uvlo block is built as 49 Q1 units of Nx = 1 with 49 Q2
 devices of Nx = 8, with 38 off devices of Nx = 8 on Q1's collector for
 leakage balance. This is the default specification ``specs/uvlo.toml`` and
 the signed-off cell ``uvlo_core``. The table below gives its sizes from the
-sizing record ``cells/uvlo_core.sizing.json`` (run M1 of section 7).
+sizing record ``cells/uvlo_core.sizing.json`` (run M2 of section 7).
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,8 @@ sizing record ``cells/uvlo_core.sizing.json`` (run M1 of section 7).
    * - MH
      - sg13_hv_nmos 6.5/0.45 um, 237 ohm typical, 352 ohm worst
    * - Latch load
-     - alpha = 0.82, MP1 and MP2 0.7/20 um, gain stage M = 2
+     - alpha = 0.82, MP1 and MP2 8/14 um, MP3 and MP4 6.56/14 um, gain
+       stage M = 2 with 4/7 um PMOS
 
 2 Layout choice
 ===============
@@ -106,6 +107,12 @@ under a third of the block's 20 s ramp budget. Wall times vary by up to 40 % fro
 read 1.1 s in run A1 and 1.6 and 2.5 s in the two runs A0), so the count, not
 the time, decides.
 
+The RSS totals of this table carry the latch-load (5.12 mV) and mirror
+(1.81 mV) terms of run M1. The load of run M2 (section 1) raises them to 5.96
+and 1.95 mV, which raises each total by at most 0.4 mV: devices of N = 8 at
+K = 49 read 16.41 mV in run M2, and no point crosses the 18 mV budget either
+way, so the choice below stands.
+
 Three points meet the sigma budget. Tiles of N = 8 at K = 25 (16.9 mV) need
 608 instances and a ramp of 8.7 s. Devices of N = 10 at K = 49 (14.9 mV)
 take 29812 um2. Devices of N = 8 at K = 49 (16.1 mV) take 25509 um2 with 286
@@ -158,7 +165,7 @@ calibrated to a core Monte Carlo. The resistor terms use the kit's rhigh
 mismatch model (5 % sheet sigma over the root of the area, with 0.01 um of
 width and length sigma). The latch-load and gain-stage terms refer the kit's
 MOS threshold mismatch to VIN through the core's differential
-transconductance. The table gives the chosen design (run M1).
+transconductance. The table gives the chosen design (run M2).
 
 .. list-table::
    :header-rows: 1
@@ -177,16 +184,16 @@ transconductance. The table gives the chosen design (run M1).
      - 2.67
      - 108 upper and 59 lower units of 2 x 16.83 um
    * - Latch load
-     - 5.12
+     - 5.96
      - MP1 to MP4, diode and cross-coupled pairs
    * - Gain-stage mirrors
-     - 1.81
+     - 1.95
      - MP5, MP6, MN1, MN2
    * - Pre-latch
-     - 0.007
-     - through a first-stage gain of about 3500
+     - 0.008
+     - through a first-stage gain of about 3400
    * - Total
-     - 16.11
+     - 16.41
      - budget 18 mV
 
 The HBT factor of each option is the geometric mean of Monte Carlo over
@@ -305,7 +312,7 @@ is 4.0 mV at VIN (``tests/test_currents.py``).
 
 The sizing step computes every budget line of the architecture and writes
 it into the sizing record. The table below gives the lines of ``uvlo_core``
-(run M1). A line without a target is printed for the later benches.
+(run M2). A line without a target is printed for the later benches.
 
 .. list-table::
    :header-rows: 1
@@ -316,11 +323,11 @@ it into the sizing record. The table below gives the lines of ``uvlo_core``
      - Target
      - Basis
    * - Trip sigma at VDD
-     - 16.11 mV
+     - 16.41 mV
      - 18 mV
      - RSS of section 3
    * - Quiescent current
-     - 6.29 uA
+     - 6.30 uA
      - 8 uA
      - core, divider and leakage at ss_bcs_bcs, 125 C, 3.63 V, PGOOD high
    * - Core current
@@ -336,7 +343,7 @@ it into the sizing record. The table below gives the lines of ``uvlo_core``
      - 0
      - bias switches
    * - Leakage at 125 C
-     - 41 nA
+     - 45 nA
      - 300 nA
      - array and MOS junctions, worst at ff_bcs_wcs
    * - VBC of every npn13G2
@@ -348,13 +355,18 @@ it into the sizing record. The table below gives the lines of ``uvlo_core``
      - 1.0 V
      - Q1 at ff_wcs_wcs, -40 C
    * - Headroom at ss, -40 C
-     - 2.32 V
+     - 1.96 V
      - 2.60 V
-     - VSG(MP1) 1.246 V + VDSAT(MC) + VC
+     - VSG(MP1) 0.884 V + VDSAT(MC) + VC
+   * - VSG(MP1) steered, hot
+     - 1.25 V
+     - 1.40 V
+     - both collector currents (2.28 uA) through MP1 at ss, bcs, bcs, 125 C
+       and 2.90 V
    * - Delay, worst step
-     - 3849 ns (missed)
+     - 4775 ns (missed)
      - 700 ns
-     - falling rail step, divider line 2674 ns, load line 825 ns
+     - falling rail step, divider line 2674 ns, load line 1637 ns
    * - Gain stage near a trip
      - 0.82 uA
      -
@@ -368,9 +380,10 @@ it into the sizing record. The table below gives the lines of ``uvlo_core``
      - RC/1000
      - 352 ohm at ss_wcs_bcs, 125 C
    * - Area
-     - 45530 um2
+     - 46506 um2
      -
-     - array 25509, divider 13733, R1/R2 4704, MOS 1584
+     - array 25509, divider 13733, R1/R2 4704, MOS 2559, each with its
+       guard ring
 
 Two lines are missed. The VCE of Q1 reads 1.015 V at 3.63 V because VCAS is a
 divider tap and rises with VDD, while RB is set so that every VBC stays at or
@@ -381,8 +394,13 @@ held to this line. The delay line is missed by the divider time constant.
 The 49 Q1 units and 49 Q2 devices of Nx = 8 put about 441 unit base
 capacitances on VIN, so the tap's time constant is about 0.9 us, and the
 falling rail step from 3.63 V alone takes 2.7 us. The latch load takes a
-further 825 ns at ss, -40 C, because the cross-coupled pair leaves a
-differential conductance of gm (1 - alpha). The feed-forward capacitor across
+further 1637 ns at ss, -40 C, because the cross-coupled pair leaves a
+differential conductance of gm (1 - alpha) on 0.84 pF of diode-node
+capacitance. That line was 825 ns in run M1 with a 0.7/20 load. The load of
+run M2 is sized so that VSG(MP1) stays at or below 1.40 V when MP1 carries
+both collector currents at ss, bcs, bcs and 125 C (the steered line), since
+the former load fell onto the cascode there on the block netlist (DR-18 of
+the block document). The feed-forward capacitor across
 the upper leg of the architecture's DR-15 fix, a lower string resistance and
 a faster load are the means left to the block design.
 
@@ -394,6 +412,14 @@ The predicted delay is held against the schematic delay run within a factor
 of 2, the quiescent current against the quiescent bench at res_bcs, 125 C
 and 3.63 V in both output states, and the area against the laid-out block
 within 10 %.
+
+On the block netlist (The uvlo block netlist, section 3) the delay misses: the ramp bench
+reads 9771 ns for the falling step at ss, wcs, wcs and -40 C (run F2), 2.05
+times the predicted 4775 ns. The quiescent current holds: the bench reads
+6.80 uA at ss, bcs, bcs, 125 C and 3.63 V with PGOOD high against the
+predicted 6.30 uA, 8 % above it (run Q2 of that document). At 3.63 V the
+block is above its trip, so the state with PGOOD low is not benched there.
+The area waits for the block layout.
 
 7 Runs
 ======
@@ -410,6 +436,11 @@ Every figure above names one of these runs, all taken on 2026-12-24 on an
    * - M1
      - ``make uvlo JOBS=3``: the three cores sized, netlisted, laid out and
        predicted, three cells at once
+   * - M2
+     - ``make test`` of this revision, eight jobs: the three cores sized,
+       netlisted, laid out and predicted, and the tests run; the committed
+       records ``cells/*.sizing.json`` are byte-equal to its built ones. The
+       predictions of section 4 are those of run M1.
    * - A1
      - ``python -m radtripsizer.arrays specs/uvlo.toml --sizes 9,25,49
        --shared`` with a record of ``uvlo_core`` sized by the same code; the
