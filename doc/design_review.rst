@@ -86,12 +86,13 @@ finding of the same number.
 3 First review
 ==============
 
-The first review read the plan before any design work. Its eleven findings
-are listed below by severity. The block netlist and its ramp and quiescent
-benches are built (The uvlo block netlist): DR-6, DR-9 and DR-11 are covered on the
-schematic, DR-1, DR-2 and DR-5 stay open on the points and faults named in
-their entries, and DR-8 and DR-10 need the block layout. Runs F2, Q2 and S1
-are those of The uvlo block netlist, section 3.
+The first review read the plan before any design work. Its eleven findings are
+listed below by severity. The block netlist and its ramp and quiescent benches
+are built (The uvlo block netlist). The cases of DR-6 and DR-11 hold on the
+schematic, and DR-9 holds with PGOOD high; DR-1, DR-2 and DR-5 stay open on
+the points and faults named in their entries, and DR-8 and DR-10 need the
+block layout. Runs F2, Q2 and S1 are those of The uvlo block netlist, section
+3.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +179,8 @@ are those of The uvlo block netlist, section 3.
        at tt, 27 C, ss, wcs, wcs, -40 C and ff, bcs, bcs, 125 C, within
        0.5 mV at VIN (``tests/test_blockcases.py``
        ``test_core_load_has_no_hysteresis``), and the latching_load fault
-       (alpha 1.05) makes that case fail. Covered on the schematic.
+       (alpha 1.05) makes that case fail. The ramp and quiescent rows that
+       also cover it stay open on their stopped points (DR-19).
    * - DR-7 (medium)
      - The trip sigma budget was missed at K = 25 by the first probe.
      - The tool prints an RSS table whose HBT term is calibrated to a core
@@ -209,8 +211,8 @@ are those of The uvlo block netlist, section 3.
        ``tests/test_benchchecks.py``
        ``test_predicted_quiescent_current_against_the_bench``. At 3.63 V the
        block is above its trip, so the state with PGOOD low is not benched
-       at that point. Covered on the schematic; the row stays open for the
-       extracted block (``uvlo:spec:quiescent_current``).
+       at that point. Met with PGOOD high on the schematic; the row stays
+       open for the extracted block (``uvlo:spec:quiescent_current``).
    * - DR-10 (medium)
      - The ramp time of a large array leaves no room in the CI budget.
      - The instance count is chosen with the ramp time, and CI prints the
