@@ -84,8 +84,10 @@ def read_waveform(path, names):
         for name in names:
             wave[name].append(values[columns[name]])
         numbers.append(number)
-    if len(wave["time"]) < 2:
+    if len(numbers) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
+    if "time" not in wave:
+        return wave
 
     # ngspice repeats a time point at a breakpoint, so only a decrease is a fault
     times = wave["time"]

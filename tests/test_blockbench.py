@@ -86,3 +86,20 @@ def test_ngspice_error_fails_the_run(tmp_path):
     garbled = "uvlo garbled bench\nXdut VDD 0 PGOOD nosuchcell\n.end\n"
     with pytest.raises(blockbench.BenchError, match="ngspice"):
         blockbench.simulate(blockbench.deck(garbled, NETLIST), tmp_path / "run", NETLIST)
+
+
+def test_missing_measure_module_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockbench, "MEASURE", tmp_path / "measure.py")
+    blockbench.measure_module.cache_clear()
+    try:
+        with pytest.raises(blockbench.BenchError, match="no bench measure"):
+            blockbench.measure_module()
+    finally:
+        blockbench.measure_module.cache_clear()
+
+
+def test_measure_module_reads_a_sweep_without_time(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep v(vin)\n 1.0 1.0\n 0.9 0.9\n")
+    wave = blockbench.measure_module().read_waveform(path, ("v(vin)",))
+    assert wave == {"v(vin)": [1.0, 0.9]}

@@ -195,7 +195,7 @@ GARBLED = {
     "text token":     (HEADER + "\n" + GOOD_ROW + "\n 1e-6 1.0 0.0 l.0 0.0", "not a number"),
     "short row":      (HEADER + "\n" + GOOD_ROW + "\n 1e-6 1.0 0.0 1.0", "holds 4 values"),
     "missing column": (" time  v(vdd)  v(pgood)  v(xdut.pl)\n 0 1 0 1\n 1e-6 1 0 1",
-                       r"column v\(xdut.plb\) appears 0 times"),
+                       r"no column v\(xdut.plb\) in the header"),
     "twice":          (HEADER + "  v(vdd)\n" + GOOD_ROW + " 1.0\n 1e-6 1 0 1 0 1",
                        r"column v\(vdd\) appears 2 times"),
     "non-finite":     (HEADER + "\n" + GOOD_ROW + "\n 1e-6 nan 0.0 1.0 0.0", "non-finite"),
@@ -326,7 +326,7 @@ def test_load_missing_file_fails(tmp_path, name):
     ("", "empty file"),
     (" v-sweep v(vin) v(d1) v(d2)\n 1.0 1.0 2.0 1.5\n", "fewer than two rows"),
     (" v-sweep v(vin) v(d1) v(d2)\n 1.0 1.0 2.0 1.5\n 1.1 1.1 2.O 1.5\n", "not a number"),
-    (" v-sweep v(vin) v(d1)\n 1.0 1.0 2.0\n 1.1 1.1 1.0\n", r"column v\(d2\) appears 0 times"),
+    (" v-sweep v(vin) v(d1)\n 1.0 1.0 2.0\n 1.1 1.1 1.0\n", r"no column v\(d2\) in the header"),
     (" v-sweep v(vin) v(d1) v(d2)\n 1.0 1.0 2.0 1.5\n 1.1 1.1 inf 1.5\n", "non-finite"),
 ])
 def test_load_garbled_file_fails(tmp_path, text, reason):

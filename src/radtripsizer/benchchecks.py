@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # benchchecks.py    Bench figures against a second run or a prediction
 # ------------------------------------------------------------------------------
-import importlib.util
 import math
 from pathlib import Path
 
@@ -65,12 +64,10 @@ def _number(name, value):
 
 
 def _measure():
-    if not Path(blockbench.MEASURE).is_file():
-        raise CheckError(f"no bench measure {blockbench.MEASURE}")
-    spec = importlib.util.spec_from_file_location("measure", blockbench.MEASURE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    try:
+        return blockbench.measure_module()
+    except blockbench.BenchError as error:
+        raise CheckError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # blockbench.py    Runs of the block benches outside sign-off
 # ------------------------------------------------------------------------------
+import functools
+import importlib.util
 import math
 import shutil
 import subprocess
@@ -104,6 +106,17 @@ def simulate(text, folder, netlist):
         first = bad[0] if bad else f"exit status {result.returncode}"
         raise BenchError(f"{folder}: ngspice: {first}")
     return log
+
+
+@functools.cache
+def measure_module():
+    """benches/measure.py as a module, for its readers and crossings."""
+    if not MEASURE.is_file():
+        raise BenchError(f"no bench measure {MEASURE}")
+    spec = importlib.util.spec_from_file_location("measure", MEASURE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def measure(bench, folder):

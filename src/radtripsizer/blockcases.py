@@ -32,7 +32,6 @@ CROSS_PAIRS    = (("MP3", "MP1"), ("MP4", "MP2"))
 UP, DOWN = 1, -1
 
 Start     = collections.namedtuple("Start", "vdd pgood pl plb")
-Crossing  = collections.namedtuple("Crossing", "time vdd direction")
 ForcedRun = collections.namedtuple("ForcedRun", "start crossings top")
 Change    = collections.namedtuple("Change", "vin before")
 LoadRun   = collections.namedtuple("LoadRun", "up down hysteresis")
@@ -47,46 +46,15 @@ class CaseError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_columns(path, names):
-    """Named columns of an ngspice wrdata file written with wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise CaseError(f"{path}: missing file")
+    """Named columns of an ngspice wrdata file, read by the bench measure."""
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CaseError(f"{path}: unreadable ({error})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip()]
-    if not lines:
-        raise CaseError(f"{path}: empty file")
-
-    # columns by name
-    header = [name.lower() for name in lines[0][1]]
-    columns = {}
-    for name in names:
-        found = [index for index, column in enumerate(header) if column == name]
-        if len(found) != 1:
-            raise CaseError(f"{path}: column {name} appears {len(found)} times in the header")
-        columns[name] = found[0]
-
-    # rows
-    wave = {name: [] for name in names}
-    for number, tokens in lines[1:]:
-        if len(tokens) != len(header):
-            raise CaseError(f"{path}: line {number} holds {len(tokens)} values "
-                            f"for {len(header)} columns")
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            raise CaseError(f"{path}: line {number} holds a value that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CaseError(f"{path}: line {number} holds a non-finite value")
-        for name in names:
-            wave[name].append(values[columns[name]])
-    if len(lines) < 3:
-        raise CaseError(f"{path}: fewer than two rows")
-    return wave
+        measure = blockbench.measure_module()
+    except blockbench.BenchError as error:
+        raise CaseError(str(error)) from None
+    try:
+        return measure.read_waveform(path, names)
+    except measure.MeasureError as error:
+        raise CaseError(str(error)) from None
 
 
 def limits(name="trip_rise", path=LIMITS):
@@ -108,34 +76,17 @@ def limits(name="trip_rise", path=LIMITS):
 # Forced-high power-up
 # ------------------------------------------------------------------------------
 
-def crossings(times, vdd, pgood):
-    """Crossings of PGOOD through VDD/2, each with VDD interpolated."""
-    # a sample exactly at VDD/2 keeps the sign before it
-    found = []
-    high = pgood[0] - vdd[0] / 2 > 0
-    for index in range(1, len(times)):
-        before = pgood[index - 1] - vdd[index - 1] / 2
-        after = pgood[index] - vdd[index] / 2
-        now = high if after == 0 else after > 0
-        if now != high:
-            fraction = before / (before - after)
-            time = times[index - 1] + fraction * (times[index] - times[index - 1])
-            level = vdd[index - 1] + fraction * (vdd[index] - vdd[index - 1])
-            found.append(Crossing(time, level, UP if now else DOWN))
-        high = now
-    return found
-
-
 def forced_run(path):
     """Start levels, PGOOD crossings and top VDD of one forced-high run."""
     wave = read_columns(path, FORCED_COLUMNS)
     times, vdd, pgood, pl, plb = (wave[name] for name in FORCED_COLUMNS)
-
-    # ngspice repeats a time point at a breakpoint, so only a decrease is a fault
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise CaseError(f"{path}: time decreases")
     start = Start(vdd[0], pgood[0], pl[0], plb[0])
-    return ForcedRun(start, crossings(times, vdd, pgood), max(vdd))
+
+    # crossings of PGOOD through VDD/2 as the bench measure finds them, from
+    # the side PGOOD starts on (a start exactly at VDD/2 counts as low)
+    found = blockbench.measure_module().crossings(times, vdd, pgood,
+                                                  UP if pgood[0] > vdd[0] / 2 else DOWN)
+    return ForcedRun(start, found, max(vdd))
 
 
 def check_forced_high(path, window=None):
