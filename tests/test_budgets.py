@@ -134,11 +134,18 @@ def test_sigma_line_is_marked_past_its_target(chosen):
     assert line["value"] == pytest.approx(chosen["mismatch"]["total_mv"], rel=1e-4)
 
 
+def test_steered_line_is_the_record_figure_against_its_limit(chosen):
+    line = next(line for line in chosen["budgets"] if line["name"] == "VSG(MP1) steered, hot")
+    assert line["value"] == chosen["frontend"]["vsg_mp1_steered_v"]
+    assert line["target"] == 1.40 and line["met"] is (line["value"] <= 1.40)
+
+
 def test_every_budget_line_is_in_the_record(chosen):
     names = [line["name"] for line in chosen["budgets"]]
     for name in ("trip sigma at VDD", "quiescent current", "core current", "divider current",
                  "gain stage, settled", "leakage at 125 C", "VBC of every npn13G2",
-                 "VCE of Q1 and Q2 at 3.63 V", "headroom at ss, -40 C", "delay, worst step",
+                 "VCE of Q1 and Q2 at 3.63 V", "headroom at ss, -40 C",
+                 "VSG(MP1) steered, hot", "delay, worst step",
                  "gain stage near a trip", "pre-latch offset", "drift",
                  "MH on-resistance over RC", "area", "ramp run time", "signoff run in CI"):
         assert name in names

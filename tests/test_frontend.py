@@ -146,6 +146,21 @@ def test_budget_just_inside_and_past(worst_ns, passes):
             frontend.check_budget(_result(worst_ns))
 
 
+@pytest.mark.parametrize("slow, steered, fits", [
+    (1.30, 1.40, True),
+    (1.31, 1.20, False),
+    (1.20, 1.41, False),
+    (1.41, 1.31, False),
+])
+def test_headroom_fits_just_inside_and_past(slow, steered, fits):
+    assert frontend.headroom_fits(slow, steered) is fits
+
+
+def test_steered_current_is_both_collector_currents_when_hot():
+    cores = {"slow": {"ic_a": 0.3e-6}, "hot": {"ic_a": 1.1e-6}}
+    assert frontend.steered_a(cores) == pytest.approx(2.2e-6, rel=1e-12)
+
+
 def test_skew_ratio_just_past_two():
     """gm/I of 30 /V and 1 um2 NMOS: r = 2 gives 23.1 mV against 34.3 mV, r = 3 gives 36.6 against 32.3."""
     skew = frontend.skew_ratio([("nmos", 1.0, 30.0)])
@@ -221,6 +236,8 @@ def test_core_step_current(sized):
 def test_sizes_inside_their_limits(sized):
     assert frontend.ALPHA_WINDOW[0] <= sized["alpha"] <= frontend.ALPHA_WINDOW[1]
     assert sized["vsg_mp1_ss_m40_v"] <= frontend.VSG_MAX_V
+    assert sized["vsg_mp1_steered_v"] <= frontend.STEERED_VSG_MAX_V
+    assert sized["steered_a"] == pytest.approx(2 * sized["core"]["hot"]["ic_a"], rel=1e-4)
     assert sized["mismatch_mv"]["load_mv"] <= frontend.LOAD_SIGMA_MV
     assert sized["mismatch_mv"]["gain_mv"] <= frontend.GAIN_SIGMA_MV
     for latch in ("pre", "post"):

@@ -515,7 +515,7 @@ def search(cores, latch, skew, tau, trips, divider_gain, runs_dir):
         for i, w in enumerate(LOAD_WIDTHS_UM):
             for j, l in enumerate(LOAD_LENGTHS_UM):
                 tag = f"load_{i}_{j}"
-                if slow[tag]["vgs"] > VSG_MAX_V or hot[tag]["vgs"] > STEERED_VSG_MAX_V:
+                if not headroom_fits(slow[tag]["vgs"], hot[tag]["vgs"]):
                     continue
                 spread = ALPHA_SIGMAS * alpha_spread(typical[tag], w * l, alpha)
                 if alpha - spread < ALPHA_WINDOW[0] or alpha + spread > ALPHA_WINDOW[1]:
@@ -550,6 +550,11 @@ def search(cores, latch, skew, tau, trips, divider_gain, runs_dir):
                             f"{STEERED_VSG_MAX_V} V, {LOAD_SIGMA_MV} mV and "
                             f"{GAIN_SIGMA_MV} mV at any alpha of {ALPHA_CHOICES}")
     return _design(min(designs), open_alphas)
+
+
+def headroom_fits(slow_vsg_v, steered_vsg_v):
+    """A load's VSG at the slow cold corner and steered when hot, each within its limit."""
+    return slow_vsg_v <= VSG_MAX_V and steered_vsg_v <= STEERED_VSG_MAX_V
 
 
 def steered_a(cores):
