@@ -25,7 +25,8 @@ steered current           currents. At ss, bcs, bcs and 125 C these are 2.28 uA,
                           the former 0.7/20 diode needed about 3.3 V of VSG there.
                           D1 then fell onto the cascode, Q1 saturated above the trip,
                           the falling trip at ss_bcs_bcs, 125 C read 2.587 V (314.6 mV
-                          of hysteresis) and the passed gain branch drew 1.2 uA. The
+                          of hysteresis) and the passed gain branch drew 1.2 uA (run
+                          P1). The
                           front end now also holds VSG(MP1) at that current to 1.40 V
                           (2.90 V less 1.35 V of hot collector and 0.15 V across the
                           cascode), and the search widths reach 8 um. The chosen load
@@ -47,11 +48,11 @@ The clamp must stay active until the core current has outgrown the
 displacement current of a 20 us power-up, because during the ramp that current
 reaches the Q1 side first and would release PGOOD early. With the tap at 0.27
 of VDD it releases between 2.1 and 2.5 V at -40 C and between 1.7 and 2.3 V at
-27 C (DC sweeps of the detector alone). It stays active at 1.0 V. At 125 C and
+27 C (DC sweeps of the detector alone, run D1). It stays active at 1.0 V. At 125 C and
 the fast MOS corner it releases near 1.4 V, where the core current is already
 up. At ff and -40 C the stronger load now follows that displacement current,
 and the block releases PGOOD at about 2.19 V during the power-up and takes it
-back at 2.47 V (section 3).
+back at 2.47 V (run F2, section 3).
 
 The new load raises the latch-load line of the trip sigma from 5.12 to 5.96 mV
 and the RSS total from 16.11 to 16.41 mV (budget 18 mV), the predicted delay
@@ -81,7 +82,7 @@ quiescent`` averages the supply current over the last 100 us.
 The slow pass first moved at 10 V/ms between the windows. At five points both
 latches then flipped within one 2 ns step, with no input that drives them,
 after a 1.6 us step during the fast fall, and the same point with another stop
-time did not flip. At 2 V/ms none of those points flips. The single-thread
+time did not flip (run P2). At 2 V/ms none of those points flips (run F2). The single-thread
 time of one ramp run is 14 to 33 s on this machine, and up to 60 s at
 ff_wcs_wcs and ff_bcs_wcs, 125 C (run F2).
 
@@ -137,13 +138,16 @@ the review cases of the block run on the same netlist. All are pytest cases.
 Check                                  Test
 ====================================== =====================================================
 Trips against a ramp ten times slower  ``tests/test_benchchecks.py``
-(DR-11), within 2 mV, tt, 27 C         ``test_trips_hold_at_a_ramp_ten_times_slower``
+(DR-11), within 2 mV, tt, 27 C; +0.83  ``test_trips_hold_at_a_ramp_ten_times_slower``
+and -0.65 mV in run R2
 Delay against a hand-read waveform,    ``test_hand_read_delay_of_the_rising_rail_step``
 within 1 ns
 Supply current against the sum of      ``test_supply_current_is_the_sum_of_its_branches``
-every branch on VDD, within 1 %
+every branch on VDD, within 1 %; 3.590
+uA on both sides at tt, 27 C, 3.3 V in
+run R2
 Predicted delay against the bench at   ``test_predicted_delay_within_a_factor_of_2``, a
-ss, wcs, wcs, -40 C (DR-2)             listed miss: 9771 ns is 2.05 times 4775 ns
+ss, wcs, wcs, -40 C (DR-2)             listed miss: 9771 ns (run F2) is 2.05 times 4775 ns
 Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``
 125 C, 3.63 V, within 10 % (DR-9)
 Pre-latch forced high at 1.0 V (DR-1)  ``tests/test_blockcases.py``
@@ -160,3 +164,35 @@ and trip_rise_sigma stay in ``signoff/pending`` on the schematic with the
 figures above. The faults r2_plus_20pct and bypass_open are not planted yet,
 because a fault must turn a passing row into a failing one and both rows
 still fail at five points on the clean design.
+
+6 Runs
+------
+
+Every figure above names one of these runs, all on an 8-core machine with one
+thread a ngspice run.
+
+=== ==========================================================================
+Run Command and conditions
+=== ==========================================================================
+F2  The ramp bench on the netlist of this revision at all 27 corner and
+    temperature points through ``radtripsizer.blockbench.run``, taken by the
+    earlier try at this issue; not repeated here in full.
+Q2  ``signoff sim quiescent`` on the same netlist, all 81 points, taken by the
+    earlier try at this issue.
+S1  ``signoff run --only spec`` on the same netlist, taken by the earlier try
+    at this issue. The CI run of this revision gave the same stops and the
+    same 8 of 40 Monte Carlo samples without a value.
+R1  ``radtripsizer.blockbench.run("ramp", ...)`` at tt, 27 C, 3.3 V on one
+    pinned core: 26.0 s, trip_rise 2.900 V, hysteresis 147.4 mV.
+R2  The DR-11 slow ramp and the branch-current run of
+    ``tests/test_benchchecks.py`` at tt, 27 C, 3.3 V, called from a script so
+    that their figures are printed.
+P1  Scratch ramp and quiescent runs of the previous revision with the 0.7/20
+    load at ss_bcs_bcs, 125 C, taken by the earlier try at this issue. Their
+    decks are not committed, so these figures cannot be reproduced from the
+    repository.
+D1  Scratch DC sweeps of the clamp detector alone at -40 and 27 C, taken by
+    the earlier try at this issue; decks not committed.
+P2  Scratch ramp runs with 10 V/ms segments between the slow windows, taken
+    by the earlier try at this issue; decks not committed.
+=== ==========================================================================

@@ -226,9 +226,9 @@ block layout. Runs F2, Q2 and S1 are those of The uvlo block netlist, section
      - A fast ramp reads each trip late, by 19 to 32 mV at the cold corner.
      - The ramp is slow near each trip, and the delay steps start from the
        static trips.
-     - The bench's trips at tt, 27 C lie within 0.23 mV (rising) and
-       0.24 mV (falling) of a ramp ten times slower, against 2 mV
-       (``tests/test_benchchecks.py``
+     - The bench's trips at tt, 27 C lie +0.83 mV (rising) and -0.65 mV
+       (falling) from those of a ramp ten times slower, against 2 mV (run R2
+       of The uvlo block netlist; ``tests/test_benchchecks.py``
        ``test_trips_hold_at_a_ramp_ten_times_slower``). Covered.
 
 4 Block netlist probe
