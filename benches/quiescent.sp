@@ -12,7 +12,9 @@ Xdut VDD 0 PGOOD uvlo
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 221u 0 1u
+* every pass starts from the all-zero state at VDD = 0 (uic): the
+* operating point at 0 V fails once the cmim are in the block
+tran 0.1u 221u 0 1u uic
 wrdata quiescent.txt i(vdd)
 .endc
 

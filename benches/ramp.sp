@@ -16,7 +16,9 @@ set wr_singlescale
 set wr_vecnames
 
 * coarse trips
-tran 0.1u 1171u 0 2u
+* every pass starts from the all-zero state at VDD = 0 (uic): the
+* operating point at 0 V fails once the cmim are in the block
+tran 0.1u 1171u 0 2u uic
 meas tran coarse_rise find v(vdd) when v(pgood)=v(half) rise=1 td=25u
 meas tran coarse_fall find v(vdd) when v(pgood)=v(half) fall=1 td=596u
 
@@ -55,7 +57,7 @@ let t7 = t6 + 1e-6 + (flo - 2.5) * 5e-4
 let tstop = t7 + 5e-6
 set tturn = "$&t4"
 alter @vdd[pwl] = [ 0 0 1e-6 0 21e-6 2.5 $&t1 $&rlo $&t2 $&rhi $&t3 3.63 $&t4 3.63 $&t5 $&fhi $&t6 $&flo $&t7 2.5 ]
-tran 0.1u $&tstop 0 2u
+tran 0.1u $&tstop 0 2u uic
 wrdata ramp_trips.txt v(vdd) v(pgood)
 meas tran slow_rise find v(vdd) when v(pgood)=v(half) rise=1 td=25u
 meas tran slow_fall find v(vdd) when v(pgood)=v(half) fall=1 td=$tturn
@@ -67,7 +69,7 @@ let nearup = slow_rise - 0.05
 let down = slow_fall - 0.05
 let neardown = slow_fall + 0.05
 alter @vdd[pwl] = [ 0 0 1e-6 0 21e-6 2.5 60e-6 2.5 60.01e-6 $&up 90e-6 $&up 100e-6 3.63 130e-6 3.63 130.01e-6 $&down 160e-6 $&down 170e-6 $&nearup 200e-6 $&nearup 200.01e-6 $&up 230e-6 $&up 240e-6 $&neardown 270e-6 $&neardown 270.01e-6 $&down 300e-6 $&down ]
-tran 0.01u 300u 0 0.2u
+tran 0.01u 300u 0 0.2u uic
 wrdata ramp_steps.txt v(vdd) v(pgood)
 .endc
 

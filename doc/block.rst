@@ -11,9 +11,10 @@ The uvlo block netlist
 ``cells/uvlo.spice`` is written by ``radtripsizer netlist specs/uvlo.toml``
 from the sizing record of ``uvlo_core``. It holds the core cell and the block
 ``uvlo`` with the ports VDD, VSS and PGOOD. Every device is a kit device
-(sg13_hv_nmos, sg13_hv_pmos, rhigh, npn13G2), and the block contains no
-capacitor. The stages follow the architecture, with the changes below, each
-of which was needed for the block to trip cleanly in transient runs.
+(sg13_hv_nmos, sg13_hv_pmos, rhigh, npn13G2, cap_cmim), and it holds no
+ideal element. The stages follow the architecture, with the changes below,
+each of which was needed for the block to trip cleanly in transient runs, and
+with the speed revision of sections 1.1 and 1.2.
 
 The table lists the changes against the architecture and their reasons.
 
@@ -48,17 +49,127 @@ The clamp must stay active until the core current has outgrown the
 displacement current of a 20 us power-up, because during the ramp that current
 reaches the Q1 side first and would release PGOOD early. With the tap at 0.27
 of VDD it releases between 2.1 and 2.5 V at -40 C and between 1.7 and 2.3 V at
-27 C (DC sweeps of the detector alone, run D1). It stays active at 1.0 V. At 125 C and
-the fast MOS corner it releases near 1.4 V, where the core current is already
-up. At ff and -40 C the stronger load now follows that displacement current,
-and the block releases PGOOD at about 2.19 V during the power-up and takes it
-back at 2.47 V (run F2, section 3).
+27 C (DC sweeps of the detector alone, run D1). At 125 C and the fast MOS
+corner it releases near 1.4 V, where the core current is already up. In the
+previous revision, at ff and -40 C the stronger load followed that
+displacement current, and the block released PGOOD at about 2.19 V during the
+power-up and took it back at 2.47 V (run F2). On the netlist of this revision
+the clamp asserts only near 1.02 V of a 20 us power-up at the slow MOS corner
+(run N12, section 3), so it is not active at 1.0 V there.
 
 The new load raises the latch-load line of the trip sigma from 5.12 to 5.96 mV
 and the RSS total from 16.11 to 16.41 mV (budget 18 mV), the predicted delay
 from 3910 to 4775 ns, and the area budget from 45908 to 46506 um2, against
 the record of the previous revision (run M2 of the uvlo sizing study,
 section 7).
+
+1.1 Speed revision
+^^^^^^^^^^^^^^^^^^
+
+The block of section 1 decides in 2 to 12 us, because four nodes move
+slowly after a supply step: the VIN tap (about 1.9 pF of bases on a 430 kohm
+Thevenin resistance), the collector nodes C1 and C2 (about 1 pF each, which
+follow the divider tap VCAS on every step), the diode nodes D1 and D2 of the
+latch load (0.84 pF against about 0.24 uS of differential conductance at ss,
+wcs, wcs and -40 C) and the gain-stage outputs. The revision below removes
+the first two from the path and shortens the third. It was written here
+before the tool sized it, and a reviewer who had no part in it worked
+concrete cases through it as written, with a hand-built netlist of it (run
+RV1). The findings are recorded in the uvlo design review cases, section 5,
+and section 1.2 gives the changes they led to.
+
+The table lists the changes of the speed revision as reviewed.
+
+========================= ============================================================
+Change                    Design
+========================= ============================================================
+Compensated divider       A kit cmim is placed across RA (VDD to VCAS), across RB
+                          (VCAS to VIN) and across RC (VIN to RHT). The three follow
+                          C = c/R of their string, and the caps across RA and RB
+                          carry an extra share for the base capacitance at VIN, so
+                          that the taps take the resistive ratio at once after a
+                          supply step. RH has no capacitor. The base capacitance is
+                          taken with the emitters held, at the HBT corner where it
+                          is largest, so the compensation is never short and the
+                          tap overshoots in the direction of the step.
+Hysteresis injection      A cmim from HBN (high while PGOOD is high) to VIN carries
+                          the hysteresis step at once, 0.0188 of the capacitance at
+                          VIN, so VIN moves by the step of the RH switch as soon as
+                          the post-latch flips, in both directions (DR-16).
+Held cascode gates        The cascode gates MC1 and MC2 sit on VCASG, fed from VCAS
+                          through a string of narrow rhigh units (about 2 Mohm) with
+                          a cmim of 2 pF to VSS. The collectors then do not follow a
+                          supply step within the decision, and their slow drift
+                          afterwards draws less than the collector current (DR-17).
+Matched collector nodes   A cmim of 130 fF from C1 to VSS brings C1 to the
+                          capacitance of C2, so the drift of the held gates draws
+                          the same current from both sides.
+Smaller latch load        The front-end search allows 9 mV for the latch-load line
+                          and 4 mV for the gain-stage line of the trip sigma. The
+                          RSS total stays within its 18 mV budget, and the smaller
+                          devices cut the diode-node capacitance.
+Power-up of the benches   Each transient starts from the all-zero state at VDD = 0
+                          (``uic``), which is the true state, because the operating
+                          point at 0 V fails with the capacitors in place.
+========================= ============================================================
+
+The following cases were expected to need more than this revision. At 125 C
+the clamp releases near 1.8 V, while the held cascode gates still lag the
+fast power-up, so the core can read above the trip before the collectors are
+up. A falling supply step leaves RHT floating for about 100 ns, so VIN
+undershoots the resistive value and a step that ends just above the falling
+trip can pull PGOOD low.
+
+1.2 Changes after the review
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The review showed that supply steps ending 40 mV short of a trip flipped
+PGOOD at 26 of 27 points. Two causes add up. The compensation overshot, and
+a step at VIN couples through the base-collector capacitance of the array,
+which is 49 x 15.0 fF on Q2 and 49 x 1.9 fF on Q1, so it puts about 0.64 pF
+times the step of VIN more charge through MC2 than through MC1. The load
+reads that charge as a collector-current difference, so the block answered
+the rate of a step, not its level. The fast delays of the first netlists
+(180 to 275 ns, run N6) came from this kick and are not a property to keep.
+The table lists the changes made after the review.
+
+========================= ============================================================
+Change                    Design
+========================= ============================================================
+cmim to VSS at VIN        CC now runs from VIN to VSS (3 pF), so RHT never floats.
+                          The caps across RA and RB are sized for the capacitance at
+                          VIN as a step sees it: the bases with their emitters
+                          following (core AC run, 0.86 pF at tt), the kick cap and
+                          half of the RB and RC strings (4.17 fF a unit), and for
+                          half of the RA, RB and hold strings at VCAS. VIN then takes
+                          59/167 of a step at once with PGOOD low and 64/172 with
+                          PGOOD high within 1 %.
+Kick cap CK               A cmim of the base-collector coupling of Q2 less Q1
+                          (0.64 pF) from VIN to C1, so a step at VIN puts equal
+                          charge through both cascodes. The collector-node match
+                          (CM1 or CM2) is then placed on whichever collector node is
+                          smaller, counting CK on C1.
+Swing limiter MEQ         A 0.3/40 PMOS between D1 and D2 with its gate at VSS. Once
+                          the load has steered, the off diode's node would rise
+                          almost to VDD, and a rail step must first pull it back on
+                          the diode-node capacitance. MEQ keeps that swing to 150 to
+                          300 mV and halves the rail-step delay. It takes 2 g/gm of
+                          about 0.42 (tt) to 0.57 (ss, -40 C) from the load's gain,
+                          so the gain-stage line of the trip sigma grows to 12.7 mV
+                          and the RSS total to 21.6 mV, above the 18 mV budget and
+                          inside the 25 mV limit. The weaker diode also stays on, so
+                          the passed gain branch draws about 1.7 uA once settled at
+                          125 C.
+========================= ============================================================
+
+The tool computes the delay of every moving node for the rail and the near
+step in both directions at all 9 corners and 3 temperatures and prints it
+with its worst line (``radtripsizer size``, module ``speed``). Its lines are
+the VIN tap (its share of a step at once, and the uncompensated time printed
+beside it), the hysteresis injection, the held cascode gates, the collector
+nodes, the diode nodes with the limiter, the NMOS mirror, the gain-stage
+output and both latches. Every capacitance it uses comes from an ngspice AC
+run, and each is held once against a second run (section 4).
 
 2 Benches
 ---------
@@ -79,81 +190,117 @@ single response, or when trip_rise lies below trip_fall.
 ``benches/quiescent.sp`` brings VDD to {vdd} in 20 us, and ``measure.py
 quiescent`` averages the supply current over the last 100 us.
 
+Every transient of both benches starts from the all-zero state at VDD = 0
+(``uic``). That is the true state of a power-up, and the operating point at
+0 V fails once the cmim are in the block.
+
 The slow pass first moved at 10 V/ms between the windows. At five points both
 latches then flipped within one 2 ns step, with no input that drives them,
 after a 1.6 us step during the fast fall, and the same point with another stop
-time did not flip (run P2). At 2 V/ms none of those points flips (run F2). The single-thread
-time of one ramp run is 14 to 33 s on this machine, and up to 60 s at
-ff_wcs_wcs and ff_bcs_wcs, 125 C (run F2).
+time did not flip (run P2). At 2 V/ms none of those points flips (run F2).
+The single-thread time of one ramp run on the netlist of this revision is
+given with run R3 in section 6.
 
 3 Results on the schematic
 --------------------------
 
-Run F2 is the ramp bench on the netlist of this revision at all 27 corner and
-temperature points, one thread a run, through ``radtripsizer.blockbench``.
-Run Q2 is ``signoff sim quiescent`` on the same netlist at all 81 corner,
-temperature and supply points. Run S1 is ``signoff run --only spec`` on the
-same netlist; it gave the same ramp and quiescent stops and ran the 40 Monte
-Carlo samples. The table gives the figures of the points that ran to their
-end.
+Run N12 is the ramp bench on the netlist of this revision at all 27 corner
+and temperature points, and run Q12 the quiescent bench at all 81 corner,
+temperature and supply points, one thread a run, through
+``radtripsizer.blockbench``. The table gives the figures of the points that
+ran to their end.
 
-=================== ============================= ==========================
-Figure              Result                        Limit
-=================== ============================= ==========================
-trip_rise           2.854 to 2.964 V, 22 points   2.80 to 3.00 V
-hysteresis          143.8 to 153.3 mV, 22 points  100 to 200 mV
-delay_rise          4441 to 10450 ns, 22 points   1000 ns
-delay_fall          4636 to 10070 ns, 22 points   1000 ns
-quiescent_current   at most 6.88 uA, 79 points    10 uA
-=================== ============================= ==========================
+=================== ============================== ==========================
+Figure              Result                         Limit
+=================== ============================== ==========================
+trip_rise           2.866 to 2.964 V, 13 points    2.80 to 3.00 V
+hysteresis          142.5 to 159.8 mV, 13 points   100 to 200 mV
+delay_rise          1049 to 1848 ns, 13 points     1000 ns
+delay_fall          1231 to 1693 ns, 13 points     1000 ns
+quiescent_current   at most 8.70 uA, 76 points     10 uA
+=================== ============================== ==========================
 
-The largest quiescent current, 6.88 uA, is at ff_bcs_bcs, 125 C and 3.63 V
-(run Q2).
+The slowest point is ss_wcs_wcs, -40 C with 1848 ns on the rising step (run
+N12), against the 300 ns stretch figure as well. The speed budget predicts
+the rail steps as the longest, bound by the diode-node line (the load
+recovering from its steered swing on about 17 nA of difference current at
+50 mV past a trip), and reads 1930 ns at its worst step (ss_wcs_wcs, 125 C,
+falling rail step, 1537 ns of it on the diode nodes, sizing record of this
+revision). At tt, -40 C it predicts 1274 and 1382 ns against the bench's
+1214 and 1429 ns, and at ss_wcs_wcs, -40 C 1485 and 1674 ns against 1848 and
+1693 ns.
 
-Five ramp points give no figure. At tt, 125 C, ss_bcs_bcs, 125 C and
-ff_wcs_bcs, -40 C ngspice stops with "timestep too small" and names the VBIC
-instance of the first Q1 unit (DR-19). The stops move with the step sequence.
-These option changes were tried on the stopped points: tmax 0.5 us, gmin
-1e-12, abstol 1e-10, reltol 1e-3, itl4 50, rshunt, chgtol 1e-16, the solver
-without KLU, the trapezoidal method and backward Euler. Each moved the stops
-to other points or samples, or left a point chattering, and none ran every
-point; chgtol 1e-16 also raised one run to 140 to 600 s. At ff_wcs_wcs and
-ff_bcs_wcs, -40 C PGOOD is released at about 2.19 V during the 20 us power-up
-and drops again at 2.47 V, about 2.3 us later. This is a circuit result: the
-collector nodes follow VCAS during the ramp, C1 carries more junction
-capacitance than C2 (the off devices' collector-base junctions go to VSS, Q2's
-to VIN), and once the clamp lets go the larger displacement current on the Q1
-side reads as IC1 > IC2 (DR-17). Two of the 81 quiescent points stop in
-ngspice in the same way during the power-up: tt, -40 C, 3.3 V ("trouble with
-node xdut.rht") and ss_wcs_wcs, 125 C, 3.63 V (run Q2). In run S1, 8 of the 40
-Monte Carlo samples stop or cross PGOOD more than once, so no sigma is formed.
+Fourteen ramp points give no figure:
+
+- At ss_wcs_bcs, -40 and 27 C, ss_bcs_wcs, -40 C and ss_bcs_bcs, -40 C PGOOD
+  is above VDD/2 from about 0.93 V of the power-up and falls again at 1.01 to
+  1.02 V, because the clamp asserts only near 1.02 V at the slow corner.
+- At ss_wcs_wcs and ss_bcs_wcs, 125 C PGOOD is released at 1.77 to 1.78 V of
+  the power-up and taken back at 2.50 V. The clamp has let go while the held
+  cascode gates still lag the 20 us ramp, and the core saturates.
+- At ff_bcs_bcs, -40 C PGOOD rises from 0.77 V and falls at 0.93 V, and the
+  coarse pass then finds no rising crossing.
+- Seven points stop in ngspice with "timestep too small": ff_wcs_wcs, 125 C,
+  ff_wcs_bcs at all three temperatures, ff_bcs_wcs, -40 and 125 C, and
+  ff_bcs_bcs, 27 C (DR-19). Six name the VBIC instance of the first Q1 or Q2
+  unit, and one the node D1.
+
+Steps of 10 ns that end 40 mV short of a trip (from 2.5 V up, and twice from
+3.63 V down) leave PGOOD where it is at the 22 points where that deck runs to
+its end (run M12), and stop at the five others.
+
+Of the 81 quiescent points, four stop in ngspice (tt, 27 C, 3.3 V,
+ss_wcs_bcs, 125 C, 3.63 V, ff_wcs_bcs, 125 C, 3.3 V and ff_bcs_wcs, -40 C,
+3.63 V). At ss_bcs_bcs, -40 C, 3.3 V the run reads 225.8 uA: the
+post-latch flipped when the pre-latch stood at PL 1.76 V and PLB 1.23 V, the
+handover then took the drive away, and both post-latch outputs stayed low
+with both PMOS on. The largest figure of the other 76 points is 8.70 uA at
+ff_wcs_bcs, 125 C and 3.63 V. At ss_bcs_bcs, 125 C and 3.63 V, the point of
+the current budget, the bench reads 7.99 uA against the budget's 6.30 uA
+(+27 %), because the budget does not yet carry the gain-stage current that
+the swing limiter leaves (section 1.2).
 
 4 Checks of the benches
 -----------------------
 
-Each measure is held once against a second simulation or a hand reading, and
-the review cases of the block run on the same netlist. All are pytest cases.
+Each measure and each budget line is held once against a second simulation
+or a hand reading, and the review cases of the block run on the same
+netlist. All are pytest cases.
 
 ====================================== =====================================================
 Check                                  Test
 ====================================== =====================================================
 Trips against a ramp ten times slower  ``tests/test_benchchecks.py``
-(DR-11), within 2 mV, tt, 27 C; +0.83  ``test_trips_hold_at_a_ramp_ten_times_slower``
-and -0.65 mV in run R2
+(DR-11), within 2 mV, tt, 27 C         ``test_trips_hold_at_a_ramp_ten_times_slower``
 Delay against a hand-read waveform,    ``test_hand_read_delay_of_the_rising_rail_step``
 within 1 ns
 Supply current against the sum of      ``test_supply_current_is_the_sum_of_its_branches``
-every branch on VDD, within 1 %; 3.590
-uA on both sides at tt, 27 C, 3.3 V in
-run R2
-Predicted delay against the bench at   ``test_predicted_delay_within_a_factor_of_2``, a
-ss, wcs, wcs, -40 C (DR-2)             listed miss: 9771 ns (run F2) is 2.05 times 4775 ns
-Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``
-125 C, 3.63 V, within 10 % (DR-9)
+every branch on VDD, within 1 %,
+cmim included
+Speed budget against the ramp bench    ``tests/test_speed.py``
+within a factor of 2 at tt, -40 C and  ``test_predicted_delay_against_the_ramp_within_a_factor_of_2``
+125 C, both edges
+Share of a 100 mV step that VIN takes  ``test_tap_share_against_a_supply_step``
+at once, predicted against the block
+20 ns after the step, within 15 %
+Steps 40 mV short of a trip leave      ``test_steps_short_of_a_trip_leave_pgood``
+PGOOD where it is, tt, 27 C and
+ss_wcs_wcs, -40 C
+Array node capacitances against a      ``tests/test_capacitance.py``
+core AC run, within 10 % (C1, C2; VIN  ``test_node_sum_against_core_run``
+a listed miss, because the emitters
+follow VIN), cmim against its area,
+base-collector and rhigh units against
+scratch AC runs
+Speed budget at ss, wcs, wcs, -40 C    ``tests/test_benchchecks.py``
+against the bench, within a factor     ``test_predicted_delay_within_a_factor_of_2``
+of 2 (DR-2): 1674 against 1848 ns
+Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``,
+125 C, 3.63 V, within 10 % (DR-9)      a listed miss: 7.99 against 6.30 uA (run Q12)
 Pre-latch forced high at 1.0 V (DR-1)  ``tests/test_blockcases.py``
                                        ``test_forced_high_releases_once_inside_the_window``
 Core and load without hysteresis of    ``test_core_load_has_no_hysteresis`` and the planted
-its own (DR-6)                         ``test_core_load_planted_latching_load_fails``
+their own (DR-6)                       ``test_core_load_planted_latching_load_fails``
 ====================================== =====================================================
 
 5 Open items
@@ -163,18 +310,35 @@ The rows trip_rise, hysteresis, quiescent_current, delay_rise, delay_fall
 and trip_rise_sigma stay in ``signoff/pending`` on the schematic with the
 figures above. The faults r2_plus_20pct and bypass_open are not planted yet,
 because a fault must turn a passing row into a failing one and both rows
-still fail at five points on the clean design.
+still fail at 14 points on the clean design. The trip sigma of the RSS table
+reads 21.6 mV against the 18 mV budget (section 1.2).
 
 6 Runs
 ------
 
 Every figure above names one of these runs, all on an 8-core machine with one
-thread a ngspice run.
+thread a ngspice run. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
+previous revision and are kept for the figures of section 1.
 
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
-F2  The ramp bench on the netlist of this revision at all 27 corner and
+N12 The ramp bench on the netlist of this revision at all 27 points through
+    ``radtripsizer.blockbench`` from a scratch script, 8 runs at once.
+Q12 The quiescent bench on the same netlist at all 81 points, the same way.
+M12 ``tests/cases/speed/near_miss.sp`` on the same netlist at all 27 points,
+    the same way.
+N6  Scratch ramp runs at all 27 points of an earlier netlist of this work,
+    with the limiter and without the kick cap and the cmim to VSS: 17 points
+    ran, with delay_rise 181 to 274 ns and delay_fall 65 to 85 ns. Its deck
+    and netlist are not committed.
+R3  ``radtripsizer.blockbench.run("ramp", ...)`` on the netlist of this
+    revision at tt, 27 C, 3.3 V on one pinned core: 26.1 s, trip_rise
+    2.902 V, delay_rise 1185 ns, delay_fall 1434 ns.
+RV1 The reviewer's runs of the hand-built netlist of section 1.1: the ramp
+    bench at all 27 points and own probe decks for each case, scratch, not
+    committed.
+F2  The ramp bench on the netlist of the previous revision at all 27 corner and
     temperature points through ``radtripsizer.blockbench.run``, taken by the
     earlier try at this issue; not repeated here in full.
 Q2  ``signoff sim quiescent`` on the same netlist, all 81 points, taken by the

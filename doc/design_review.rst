@@ -76,11 +76,13 @@ finding of the same number.
        capacitance, and a MIM capacitor across the upper leg removes it where
        the budget does not close.
      - The ramp bench steps from the rails and 50 mV past each trip, and
-       each delay figure is the larger of its steps (``benches/measure.py``);
-       the falling step at ss, wcs, wcs and -40 C reads 9771 ns (run F2 of
-       The uvlo block netlist). The test that holds the predicted time constant
-       against a divider step in ngspice is not built yet. Open
-       (``uvlo:spec:delay_rise/schematic``,
+       each delay figure is the larger of its steps (``benches/measure.py``).
+       The divider is now compensated by cmim, and
+       ``tests/test_speed.py`` ``test_tap_share_against_a_supply_step`` holds
+       the share of a step that VIN takes at once against the block netlist
+       within 15 %; the speed budget prints the uncompensated time beside it.
+       The rail steps read 1049 to 1848 ns at the 13 points that run (run N12
+       of The uvlo block netlist). Open (``uvlo:spec:delay_rise/schematic``,
        ``uvlo:spec:delay_fall/schematic``).
 
 3 First review
@@ -89,10 +91,11 @@ finding of the same number.
 The first review read the plan before any design work. Its eleven findings are
 listed below by severity. The block netlist and its ramp and quiescent benches
 are built (The uvlo block netlist). The cases of DR-6 and DR-11 hold on the
-schematic, and DR-9 holds with PGOOD high; DR-1, DR-2 and DR-5 stay open on
-the points and faults named in their entries, and DR-8 and DR-10 need the
-block layout. Runs F2, Q2 and S1 are those of The uvlo block netlist, section
-3.
+schematic, and the speed budget of DR-2 holds against the bench within a
+factor of 2; DR-1, DR-5 and DR-9 stay open on the points and faults named in
+their entries, and DR-8 and DR-10 need the block layout. Runs F2, Q2 and S1
+are those of the previous revision and runs N12 and Q12 those of the speed
+revision, all in The uvlo block netlist, section 6.
 
 .. list-table::
    :header-rows: 1
@@ -123,16 +126,15 @@ block layout. Runs F2, Q2 and S1 are those of The uvlo block netlist, section
      - Large matched devices sit on diode nodes, the tool budgets C dV/dI of
        every swinging node at the slow cold corner, and the bias switches hand
        over in the direction of the flip.
-     - The delay line of the budget table is computed, and one load line is
-       held against a transient of the load within a factor of 2
-       (``tests/test_frontend.py`` ``test_load_line_against_transient``).
-       The budget does not close yet (``test_delay_budget_closes`` is a
-       listed miss). The schematic falling step at ss, wcs, wcs and -40 C
-       reads 9771 ns (run F2), 2.05 times the predicted 4775 ns, outside the
-       factor of 2 (``tests/test_benchchecks.py``
-       ``test_predicted_delay_within_a_factor_of_2``, a listed miss). Open
-       (``uvlo:spec:delay_rise/schematic``,
-       ``uvlo:spec:delay_fall/schematic``).
+     - The speed budget computes every moving node at all 27 points for the
+       rail and near steps in both directions, and is held against the ramp
+       bench within a factor of 2 at tt, -40 and 125 C (``tests/test_speed.py``)
+       and at ss, wcs, wcs and -40 C, where it predicts 1674 ns against the
+       bench's 1848 ns (``tests/test_benchchecks.py``
+       ``test_predicted_delay_within_a_factor_of_2``, run N12). The budget does
+       not close: its worst step reads 1930 ns, largest line the diode nodes.
+       Closed as a prediction; the delay rows stay open
+       (``uvlo:spec:delay_rise/schematic``, ``uvlo:spec:delay_fall/schematic``).
    * - DR-3 (high)
      - Collector-substrate leakage of the Q2 array moves the balance by some
        32 mV at VDD at 125 C.
@@ -206,13 +208,14 @@ block layout. Runs F2, Q2 and S1 are those of The uvlo block netlist, section
      - The predicted core current at res_bcs, 125 C and 3.63 V is held
        against ngspice (``tests/test_currents.py``
        ``test_core_current_against_ngspice`` and every ``radtripsizer
-       predict`` run). The quiescent bench reads 6.80 uA there with PGOOD
-       high (run Q2), 8 % above the predicted 6.30 uA, within the 10 % of
-       ``tests/test_benchchecks.py``
-       ``test_predicted_quiescent_current_against_the_bench``. At 3.63 V the
-       block is above its trip, so the state with PGOOD low is not benched
-       at that point. Met with PGOOD high on the schematic; the row stays
-       open for the extracted block (``uvlo:spec:quiescent_current``).
+       predict`` run). On the netlist of the speed revision the quiescent
+       bench reads 7.99 uA there with PGOOD high (run Q12), 27 % above the
+       predicted 6.30 uA, because the swing limiter leaves the passed gain
+       branch drawing about 1.7 uA that the budget does not carry
+       (``tests/test_benchchecks.py``
+       ``test_predicted_quiescent_current_against_the_bench``, a listed
+       miss; the previous revision read 6.80 uA, run Q2). Open
+       (``uvlo:spec:quiescent_current/schematic``).
    * - DR-10 (medium)
      - The ramp time of a large array leaves no room in the CI budget.
      - The instance count is chosen with the ramp time, and CI prints the
@@ -255,24 +258,25 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        more than once.
      - The compensation is designed with the hysteresis path, and the tool
        sizes the capacitor from the tap capacitance at every corner.
-     - The block holds no capacitor, so the delay rows stay open with the
-       divider line of the budget (2674 ns of 4775 ns, sizing study run M2).
-       The ramp bench's single-crossing rule holds at the 22 points that run
-       (run F2). Open with the block speed work
-       (``uvlo:spec:delay_rise/schematic``,
-       ``uvlo:spec:delay_fall/schematic``).
+     - The cmim across RA and RB and from VIN to VSS take VIN to its ratio at
+       once, and the injection cap from HBN carries the hysteresis step in
+       both directions (The uvlo block netlist, sections 1.1 and 1.2). The
+       slow passes show one edge each way at every point that runs (run N12);
+       the power-up crossings of section 3 of that document are the clamp's.
+       Closed on the schematic for the points that run; the other points stay
+       with DR-19 (``uvlo:spec:delay_rise/schematic``).
    * - DR-17 (high)
      - The collector nodes follow VCAS on every supply step, with more
        junction capacitance on C1 than on C2, and the charge comes out of the
        currents that the load compares.
      - The budget carries C dV/I for every node a supply step moves, and the
        design holds the collectors still or matches their capacitance.
-     - Seen on the block netlist: at ff_wcs_wcs and ff_bcs_wcs, -40 C the
-       larger displacement current on C1 releases PGOOD at about 2.19 V
-       during the 20 us power-up and it drops again at 2.47 V (run F2), and
-       the budget has no line for C1, C2 or VCAS, so the predicted delay is
-       2.05 times off (DR-2). Open (``uvlo:spec:trip_rise/schematic``,
-       ``uvlo:spec:delay_fall/schematic``).
+     - The cascode gates are held behind about 2 Mohm and 2 pF (VCASG), the
+       collector nodes are matched by a cmim, and the speed budget has lines
+       for the held gates and the collector nodes at every point. The held
+       gates lag a fast power-up, and at ss_wcs_wcs and ss_bcs_wcs, 125 C the
+       core saturates when the clamp lets go at 1.77 V, so PGOOD is released
+       until 2.50 V (run N12). Open (``uvlo:spec:trip_rise/schematic``).
    * - DR-18 (high)
      - The quiescent bench read 9.47 uA at ss, bcs, bcs, 125 C and 3.63 V,
        3.2 uA above the budget.
@@ -282,20 +286,111 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        drew 1.2 uA. The front end now holds VSG(MP1) at that current to
        1.40 V (sizing study, budget line "VSG(MP1) steered, hot", 1.25 V in
        run M2) with an 8/14 load.
-     - The quiescent bench reads 6.80 uA at that point (run Q2), within 10 %
-       of the 6.30 uA budget (DR-9), and at most 6.88 uA at ff, bcs, bcs,
-       125 C and 3.63 V over the 79 of 81 points that run. Open only on the
-       two points that stop (DR-19, ``uvlo:spec:quiescent_current/schematic``).
+     - On the netlist of the speed revision the quiescent bench reads 7.99 uA
+       at that point against the 6.30 uA budget, and at most 8.70 uA over the
+       76 points that run and settle (run Q12 of The uvlo block netlist). The
+       swing limiter leaves the weaker diode on, so the passed gain branch
+       draws about 1.7 uA that the budget does not carry yet. One point
+       (ss_bcs_bcs, -40 C, 3.3 V) settles with both post-latch outputs low
+       and reads 225.8 uA. Open (``uvlo:spec:quiescent_current/schematic``).
    * - DR-19 (medium)
      - ngspice stops with "timestep too small" in the VBIC instance of the
        first Q1 unit at hot corners.
      - Find the cause and mend the circuit or the deck without loosening the
        bench.
-     - The quiescent point of the finding (ff, bcs, bcs, 125 C, 3.63 V) now
-       runs (run Q2). Stops remain at three ramp points (tt and ss, bcs,
-       bcs, 125 C, ff, wcs, bcs, -40 C; run F2), at two quiescent points (tt,
-       -40 C, 3.3 V and ss, wcs, wcs, 125 C, 3.63 V; run Q2) and among the
-       Monte Carlo samples (run S1). Ten option changes moved the stops
-       without removing them (The uvlo block netlist, section 3). Open
+     - Every transient now starts from the all-zero state at VDD = 0
+       (``uic``), because the operating point at 0 V fails with the cmim in
+       place. Stops remain at seven ramp points, all at the fast MOS corner
+       (run N12), and at four quiescent points (run Q12). Open
        (``radtripsizer:netlist:uvlo``).
 
+5 Speed revision review
+=======================
+
+A reviewer who had no part in the speed revision worked concrete cases
+through it as written (The uvlo block netlist, section 1.1), with a
+hand-built netlist of it, the ramp bench at all 27 points and probe decks of
+its own (run RV1 of that document). The headroom at 2.60 V (ss, -40 C, VBC of
+Q1 and Q2 at -42 to -67 mV) and the single edge of the slow passes held.
+The findings below are listed with their state on the netlist of this
+revision. SR-8 was found while working on SR-1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 28 36
+
+   * - Finding
+     - Case
+     - Fix
+     - Covering test or run and state
+   * - SR-1 (high)
+     - A 10 ns step from 3.63 V to 40 mV above the falling trip pulls PGOOD
+       low at 26 of 27 points; 3.63 to 2.95 V gives a false low of 3.9 us
+       (tt, 27 C). VIN fell to 0.728 V against 1.040 V, with RHT at -0.47 V.
+     - CC runs from VIN to VSS, so RHT never floats, and the compensation is
+       sized for the capacitance that a step sees (bases with following
+       emitters, strings, kick cap) instead of an upper bound.
+     - ``tests/test_speed.py`` ``test_steps_short_of_a_trip_leave_pgood`` at
+       tt, 27 C and ss_wcs_wcs, -40 C; the deck leaves PGOOD where it is at
+       the 22 points where it runs to its end (run M12). Closed on those
+       points.
+   * - SR-2 (high)
+     - A dip from 3.3 V to 1.5 V for 5 us that returns into the hysteresis
+       band releases PGOOD 0.4 to 2.2 us after the return at 14 points, and
+       PGOOD swings to VDD for about 130 ns during the dip at 16 points.
+     - Assert the clamp at once on a falling VDD and hold its release until
+       VCASG has come within about 100 mV of VCAS.
+     - The power bench of DR-13, which is not built (``uvlo:spec:trip_rise``).
+       Not changed in this revision. Open.
+   * - SR-3 (high)
+     - During a 20 us power-up PGOOD is above VDD/2 between 1.0 V and the
+       falling trip: from 0.93 to 1.02 V at the slow MOS corner, where the
+       clamp asserts only near 1.02 V, and from 1.77 to 2.50 V at 125 C,
+       where the clamp lets go while the held gates lag.
+     - Bias the detector so that the clamp asserts below 1.0 V at every
+       corner, and gate its release on VCASG as in SR-2.
+     - The ramp bench's count of crossings from 1.0 V: six points fail so
+       (run N12). Open (``uvlo:spec:trip_rise/schematic``).
+   * - SR-4 (medium)
+     - The rail rise step from 2.5 V reads 1066 ns at ss_bcs_wcs, 27 C,
+       because the held gates leave VBC at +0.1 V through the decision.
+     - The swing limiter MEQ shortens the load's recovery from its steered
+       swing, which is the longer line.
+     - delay_rise at ss_bcs_wcs, 27 C reads 1407 ns on the netlist of this
+       revision (run N12), after the kick that made the first netlists fast
+       was balanced (SR-8). Open with the delay rows.
+   * - SR-5 (medium)
+     - The ramp bench stops at 6 of 27 points with "timestep too small",
+       named at VCAS or in the VBIC instance, always at a PGOOD edge.
+     - Bisect the capacitor network at VCAS before sign-off.
+     - Seven ramp points stop on the netlist of this revision (run N12).
+       Open with DR-19.
+   * - SR-6 (medium)
+     - At ss_wcs_bcs and ss_bcs_bcs, 125 C the rail rise gives three PGOOD
+       crossings within 10 ns, with HB pushed 0.47 V above VDD when HBN
+       switches.
+     - Strengthen the post-latch hold, or decouple HB from HBN.
+     - Both points run with a single edge on the netlist of this revision
+       (ss_bcs_bcs, 125 C reads 1153 ns; run N12), where the injection cap is
+       sized without the overshoot. Closed on the schematic.
+   * - SR-7 (low)
+     - Settled at 3.63 V, the off devices QL carry 1.58 to 1.73 V of VCE,
+       above the 1.0 V of DR-4 and at ff above the kit's 1.6 V, and the held
+       gate keeps C1 up after a fast drop.
+     - Clamp VCASG to VCAS plus a small margin, or record an exception in
+       DR-4 for QL, whose base is tied to its emitter.
+     - Not changed. Open with the drift and operating-point work
+       (``radtripsizer:review:table``).
+   * - SR-8 (high)
+     - The base-collector capacitance of Q2 (49 x 15.0 fF) is much larger
+       than that of Q1 (49 x 1.9 fF), so a step at VIN puts about 0.64 pF
+       times its size more charge through MC2 than through MC1, and the load
+       reads it as a current difference. The block then answers the rate of
+       a step: runs N6 gave 180 to 275 ns, and the same netlist trips on
+       steps that end short of a trip.
+     - The kick cap CK (0.64 pF, VIN to C1) balances the coupling, and the
+       collector-node match is placed after it.
+     - ``tests/test_capacitance.py`` ``test_kick_against_the_unit_run`` and
+       ``test_steps_short_of_a_trip_leave_pgood``; delays at the points that
+       run are 1049 to 1848 ns (run N12). Closed as a fault; the speed it
+       hid is open with the delay rows.

@@ -224,6 +224,7 @@ def test_branch_vectors_of_the_block_hold_the_named_branches():
                                               "xmp7", "xmp8", "xmp12", "xmd2")]
     assert set(wanted) <= names
     assert "@n.xdut.xra_2.nr1[ibody]" not in names
+    assert "@r.xdut.xca.r1[i]" in names
 
 
 @pytest.mark.parametrize("line, message", [
@@ -314,7 +315,7 @@ def test_sum_of_missing_or_garbled_figures_fails(supply, branches):
 
 def test_budget_lines_of_the_record(record):
     assert benchchecks.budget(record, "delay, worst step", "ns") == \
-        record["frontend"]["delay"]["worst_ns"]
+        pytest.approx(record["speed"]["worst"]["total_s"] * 1e9, rel=1e-4)
     assert benchchecks.budget(record, "quiescent current", "uA") > 0
 
 
@@ -402,20 +403,21 @@ def test_supply_current_with_a_branch_left_out_fails(branch_run, left_out):
                                        if name != left_out})
 
 
-@pytest.mark.xfail(strict=True, raises=frontend.FrontendError,
-                   reason="DR-2: the ramp bench reads 9771 ns at ss_wcs_wcs, -40 C (delay_fall, "
-                   "run F2 of The uvlo block netlist, section 3), 2.05 times the predicted 4775 ns; the budget "
-                   "has lines for the divider, load, mirror, gain output and latches, and "
-                   "none yet for the collector nodes C1 and C2 that DR-17 names")
 def test_predicted_delay_within_a_factor_of_2(record, tmp_path):
-    """DR-2: the record's worst step against the ramp bench at ss, wcs, wcs, -40 C."""
-    predicted_ns = benchchecks.budget(record, "delay, worst step", "ns")
+    """DR-2: the speed budget's worst step at ss, wcs, wcs, -40 C against the ramp bench."""
     corner, temp, vdd = DELAY_POINT
+    predicted_ns = max(entry["total_s"] for entry in record["speed"]["steps"]
+                       if entry["corner"] == corner and entry["temp_c"] == temp) * 1e9
     figures = blockbench.run("ramp", tmp_path, NETLIST, corner, temp, vdd)
     _, simulated_ns = benchchecks.worst_delay(figures)
     frontend.check_delay(predicted_ns * 1e-9, simulated_ns * 1e-9)
 
 
+@pytest.mark.xfail(strict=True, raises=benchchecks.CheckError,
+                   reason="the quiescent bench reads 7.99 uA at ss_bcs_bcs, 125 C, 3.63 V against "
+                   "the 6.30 uA budget (run Q12 of The uvlo block netlist): the swing limiter "
+                   "keeps the weaker diode on, so the passed gain branch draws about 1.7 uA once "
+                   "settled, and the budget's settled gain-stage line is still zero")
 def test_predicted_quiescent_current_against_the_bench(record, tmp_path):
     """DR-9: the record's quiescent budget against the bench at its own point."""
     point = record["currents"]["budget_point"]

@@ -39,7 +39,7 @@ def test_ports_and_core(text):
 
 
 def test_only_kit_devices(text):
-    models = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "npn13G2", "uvlo_core"}
+    models = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "npn13G2", "cap_cmim", "uvlo_core"}
     for line in text.splitlines():
         if line.startswith("X"):
             assert len(models & set(line.split())) == 1, line
@@ -90,3 +90,14 @@ def test_tap_outside_rc_fails():
     assert block.tap_units(divider, ratio=0.6 / 167) == 58
     with pytest.raises(RecordError):
         block.tap_units(divider, ratio=0.4 / 167)
+
+
+def test_compensation_caps_from_the_record(record, text):
+    """Every cmim of the record is in the netlist on its pins, and the
+    cascode gates sit on the held node behind the hold string."""
+    comp = record["block"]["compensation"]
+    lines = body(text).splitlines()
+    for name, cap in comp["caps"].items():
+        assert any(line.startswith(f"X{name} {cap['pins']} cap_cmim ") for line in lines), name
+    assert any(line.startswith("XMC1 D1 VCASG C1 ") for line in lines)
+    assert sum(line.startswith("XRV_") for line in lines) == comp["hold"]["units"]

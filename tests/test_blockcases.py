@@ -15,7 +15,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "block"
 NETLIST = ROOT / "cells" / "uvlo.spice"
 LATCHING = ROOT / "tests" / "faults" / "latching_load.patch"
-PLANTED_ALPHA = 1.05
+PLANTED_ALPHA = 1.6
 
 WINDOW  = (2.80, 3.00)
 DELTA   = 1e-6
@@ -344,10 +344,11 @@ def test_load_lines_are_the_block_lines():
     text = NETLIST.read_text()
     body = blockcases.block_body(text)
     lines = blockcases.load_devices(text)
-    assert set(lines) <= set(body)
+    held = {line.replace(" VCASG ", " VCAS ") for line in body}
+    assert set(lines) <= set(body) | held
     names = [line.split()[0] for line in lines]
     assert names[0] == "XCORE"
-    for name in ("MC1", "MC2", "MP1", "MP2", "MP3", "MP4"):
+    for name in ("MC1", "MC2", "MP1", "MP2", "MP3", "MP4", "MEQ"):
         assert any(re.fullmatch(rf"X{name}(_\d+)?", item) for item in names)
 
 

@@ -46,8 +46,13 @@ PIN_VECTORS = {
     "sg13_hv_pmos": ("ide", "ige", "ise", "ibe"),
     "sg13_hv_nmos": ("ide", "ige", "ise", "ibe"),
     "rhigh":        ("ibody", "-ibody", None),
+    "cap_cmim":     ("i", "-i"),
 }
-INNER = {"sg13_hv_pmos": "nsg13_hv_pmos", "sg13_hv_nmos": "nsg13_hv_nmos", "rhigh": "nr1"}
+INNER = {"sg13_hv_pmos": "nsg13_hv_pmos", "sg13_hv_nmos": "nsg13_hv_nmos", "rhigh": "nr1",
+         "cap_cmim": "r1"}
+
+# the kit's cmim is a series resistor and a capacitor, read through the resistor
+PREFIX = {"cap_cmim": "r"}
 
 BRANCH_FILE = "branches.txt"
 AVERAGE_S   = 100e-6
@@ -227,7 +232,9 @@ def branch_vectors(text, net="VDD", subckt="uvlo", instance="xdut"):
                 raise CheckError(f"{words[0]} ({model}) is on {net} at a pin with no "
                                  f"current vector")
             sign = 1.0 if vector.startswith("-") else -1.0
-            vectors.append((f"@n.{instance}.{name}.{INNER[model]}[{vector.lstrip('-')}]", sign))
+            prefix = PREFIX.get(model, "n")
+            vectors.append((f"@{prefix}.{instance}.{name}.{INNER[model]}[{vector.lstrip('-')}]",
+                            sign))
     if not vectors:
         raise CheckError(f"no device of {subckt} is on {net}")
     return vectors

@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------------------
 # block.py    Hysteresis buffer, handover resets and low-supply clamp
 # ------------------------------------------------------------------------------
+import math
+
+from radtripsizer import tech
+from radtripsizer.capacitance import CMIM_AREA_F_UM2, CMIM_EDGE_F_UM
 from radtripsizer.frontend import MODEL
 from radtripsizer.record import RecordError
 
@@ -58,3 +62,83 @@ def size(divider):
     total = divider["ra"] + divider["rb"] + divider["rc"]
     return {"devices": devices, "clamp_tap_units": units,
             "clamp_tap_ratio": (divider["rc"] - units) / total}
+
+
+# ------------------------------------------------------------------------------
+# Divider compensation, hysteresis injection and held cascode gates
+# ------------------------------------------------------------------------------
+
+COMP_VIN_F    = 3.0e-12     # cmim from VIN to VSS, against the spread of the bases
+HOLD_F        = 2.0e-12     # cmim on the held cascode gates
+HOLD_UNITS    = 14          # narrow rhigh units from VCAS to VCASG
+HOLD_UNIT_UM  = (0.5, 50.0) # W, L of a hold unit, about 143 kohm
+CMIM_SIDE_MIN = 7.0         # um, the kit's smallest cmim
+
+
+def cmim_side(farad):
+    """Side of a square cmim of the given capacitance, in um on the grid."""
+    if not (isinstance(farad, (int, float)) and math.isfinite(farad) and farad > 0):
+        raise RecordError(f"cmim needs a positive capacitance, not {farad}")
+    edge = 4 * CMIM_EDGE_F_UM
+    side = (-edge + math.sqrt(edge * edge + 4 * CMIM_AREA_F_UM2 * farad)) / (2 * CMIM_AREA_F_UM2)
+    return max(CMIM_SIDE_MIN, tech.snap(side))
+
+
+def ratios(divider):
+    """VCAS and VIN as fractions of VDD with PGOOD low and with PGOOD high."""
+    ra, rb, rc, rh = (divider[key] for key in ("ra", "rb", "rc", "rh"))
+    low, high = ra + rb + rc, ra + rb + rc + rh
+    return {"vcas_low": (rb + rc) / low, "vin_low": rc / low,
+            "vcas_high": (rb + rc + rh) / high, "vin_high": (rc + rh) / high}
+
+
+def compensation(divider, vin_f, c1_f, c2_f, kick_f, strings):
+    """cmim values of the compensated divider, the injection, the kick balance
+    and the held gates.
+
+    A cmim from VIN to VSS swamps the spread of the bases, and the caps across
+    RA and RB are sized so that both taps take their resistive ratio at once
+    after a supply step with PGOOD low. vin_f is the capacitance of the bases
+    as a step sees it, with the emitters following; strings holds the share of
+    the strings' own capacitance at VIN and at VCAS. With PGOOD high HBN sits
+    at VDD, so the injection cap moves to the upper side and sets the higher
+    ratio of that state. The kick cap from VIN to C1 matches the
+    base-collector coupling of Q2 less Q1, so a step at VIN puts equal charge
+    through both cascodes.
+    """
+    for name, value in (("base", vin_f), ("C1", c1_f), ("C2", c2_f), ("kick", kick_f),
+                        ("VIN string", strings.get("vin")), ("VCAS string", strings.get("vcas"))):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise RecordError(f"compensation needs a positive {name} capacitance, not {value}")
+    r = ratios(divider)
+    step = r["vin_high"] - r["vin_low"]
+    at_vin = COMP_VIN_F + vin_f + kick_f + strings["vin"]
+    gate = strings["vcas"]
+
+    # the injection is a share of the capacitance at VIN, which includes it
+    inject = 0.0
+    for _ in range(20):
+        lower = at_vin + inject
+        upper_b = lower * r["vin_low"] / (r["vcas_low"] - r["vin_low"])
+        upper_a = (lower * r["vin_low"] + gate * r["vcas_low"]) / (1 - r["vcas_low"])
+        series = upper_a * upper_b / (upper_a + upper_b + gate)
+        inject = step * (at_vin + series)
+
+    # collector nodes to an AC ground, the kick cap counted on C1
+    c1_total, c2_total = c1_f + kick_f, c2_f
+    values = {"CA": upper_a, "CB": upper_b, "CC": COMP_VIN_F, "CINJ": inject, "CK": kick_f,
+              "CV": HOLD_F}
+    if c2_total > c1_total:
+        values["CM1"] = c2_total - c1_total
+    elif c1_total > c2_total:
+        values["CM2"] = c1_total - c2_total
+    pins = {"CA": "VDD VCAS", "CB": "VCAS VIN", "CC": "VIN VSS", "CINJ": "HBN VIN",
+            "CK": "VIN C1", "CV": "VCASG VSS", "CM1": "C1 VSS", "CM2": "C2 VSS"}
+    caps = {}
+    for name, farad in values.items():
+        side = cmim_side(farad)
+        caps[name] = {"pins": pins[name], "c_f": farad, "w_um": side, "l_um": side}
+    return {"base_f": vin_f, "c1_f": c1_total, "c2_f": c2_total, "kick_f": kick_f,
+            "strings_f": dict(strings), "step_ratio": step, "vin_f": at_vin + series,
+            "caps": caps,
+            "hold": {"units": HOLD_UNITS, "w_um": HOLD_UNIT_UM[0], "l_um": HOLD_UNIT_UM[1]}}

@@ -27,6 +27,7 @@ LOAD_VDD_V     = 2.9
 LOAD_LIMIT_V   = 0.5e-3
 
 LOAD_DEVICES   = ("MC1", "MC2", "MP1", "MP2", "MP3", "MP4")
+LIMITERS       = ("MEQ",)
 CROSS_PAIRS    = (("MP3", "MP1"), ("MP4", "MP2"))
 
 UP, DOWN = 1, -1
@@ -203,7 +204,13 @@ def load_devices(text):
     if len(cores) != 1 or cores[0].split()[1:] != ["VIN", "C1", "C2", "VSS", "uvlo_core"]:
         raise CaseError("netlist has no single XCORE VIN C1 C2 VSS uvlo_core")
     groups = {name: instances(body, name) for name in LOAD_DEVICES}
-    return cores + [line for name in LOAD_DEVICES for line in groups[name]]
+    for name in LIMITERS:
+        if any(line.startswith(f"X{name} ") for line in body):
+            groups[name] = instances(body, name)
+
+    # the held cascode gates sit at VCAS once settled, which the case drives
+    lines = [line for name in groups for line in groups[name]]
+    return cores + [re.sub(r"\bVCASG\b", "VCAS", line) for line in lines]
 
 
 def core_load_deck(template, netlist, corner="tt", temp=27.0):

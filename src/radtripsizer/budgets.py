@@ -5,7 +5,7 @@ import json
 from importlib import resources
 from pathlib import Path
 
-from radtripsizer import bias, currents, frontend, mismatch, netlist
+from radtripsizer import bias, capacitance, currents, frontend, mismatch, netlist, speed
 from radtripsizer import block as blocklib
 from radtripsizer.record import rounded
 
@@ -100,6 +100,7 @@ def size(record, spec, runs_dir, calibration=None):
                           trip_rise_v=trip_v, hysteresis_v=hysteresis_mv * 1e-3)
     block = {"divider": divider, "cascode": operating["cascode"], "mh": operating["switch"],
              "frontend": front, "block": blocklib.size(divider)}
+    block["block"]["compensation"] = compensation(record, divider, runs_dir)
     devices = mos_devices(block)
 
     # currents, leakage and area
@@ -132,8 +133,24 @@ def size(record, spec, runs_dir, calibration=None):
                      "area": area},
         "mismatch": sigma,
     })
+    block["speed"] = speed.size(record, block, runs_dir / "speed")
     block["budgets"] = lines(record, block)
     return rounded(block, 6)
+
+
+def compensation(record, divider, runs_dir):
+    """Compensation caps from the array nodes as the core presents them at tt,
+    the base-collector coupling of the array and the strings' own capacitance."""
+    nodes = capacitance.core_caps(record, "hbt_typ", 27.0, runs_dir, "caps_core")
+    units = capacitance.unit_caps(record, "hbt_typ", 27.0, runs_dir, "caps_units",
+                                  divider_um=(divider["unit"]["w_um"], divider["unit"]["l_um"]),
+                                  hold_um=blocklib.HOLD_UNIT_UM)
+    kick = capacitance.kick_caps(record, units)
+    unit, hold = units["c_rhigh"], units["c_hold"]
+    strings = {"vin":  unit * (divider["rb"] + divider["rc"]) / 2,
+               "vcas": unit * (divider["ra"] + divider["rb"]) / 2
+                       + hold * blocklib.HOLD_UNITS / 2}
+    return blocklib.compensation(divider, nodes["vin"], nodes["c1"], nodes["c2"], kick, strings)
 
 
 def _compact(rows):
@@ -207,6 +224,7 @@ def lines(record, block):
     drift_total = sum(drift.values())
     quiescent = point["total_a"] + flows["leakage"]["total_a"] + front["band"]["settled_a"]
     sigma = block["mismatch"]["total_mv"]
+    slowest = block["speed"]["worst"]
     return [
         _line("trip sigma at VDD", sigma, "mV", TRIP_SIGMA_MV, sigma <= TRIP_SIGMA_MV,
               "RSS of the mismatch table, HBT term calibrated to the core Monte Carlo"),
@@ -233,10 +251,10 @@ def lines(record, block):
               frontend.STEERED_VSG_MAX_V, front["vsg_mp1_steered_v"] <= frontend.STEERED_VSG_MAX_V,
               f"both collector currents ({front['steered_a'] * 1e6:.3g} uA) through MP1 "
               f"at ss, bcs, bcs, 125 C and 2.90 V"),
-        _line("delay, worst step", front["delay"]["worst_ns"], "ns", DELAY_NS,
-              front["delay"]["worst_ns"] <= DELAY_NS,
-              f"{front['delay']['worst_step']} step at ss, wcs, wcs, -40 C, largest line "
-              f"{front['delay']['worst_line']}"),
+        _line("delay, worst step", slowest["total_s"] * 1e9, "ns", DELAY_NS,
+              slowest["total_s"] * 1e9 <= DELAY_NS,
+              f"{slowest['step']} {slowest['start']} step at {slowest['corner']}, "
+              f"{slowest['temp_c']:g} C, largest line {slowest['line']}"),
         _line("gain stage near a trip", front["band"]["total_a"] * 1e6, "uA", None, None,
               f"(M + 1) I/(1 + alpha), M = {front['m']}, alpha {front['alpha']}"),
         _line("pre-latch offset", front["pre_latch"]["sigma_mv"], "mV", None, None,

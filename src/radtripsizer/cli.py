@@ -27,12 +27,13 @@ def _paths(build, cell, block):
 # ------------------------------------------------------------------------------
 
 def _size(spec, paths):
-    from radtripsizer import budgets, record, sizing
+    from radtripsizer import budgets, record, sizing, speed
     sized = sizing.size(spec, paths["runs"])
     sized.update(budgets.size(sized, spec, paths["runs"] / "block"))
     record.save(sized, paths["record"])
     print(sizing.summary(sized))
     print(budgets.operating_table(sized))
+    print(speed.table(sized["speed"]))
     print(budgets.table(sized))
     return sized
 
@@ -97,12 +98,13 @@ def main(argv=None):
               f"kit {spec.kit})")
         return 0
 
-    from radtripsizer import (bias, budgets, currents, frontend, layout, mismatch, ngspice,
-                              prediction, predictions, sizing, vbe)
+    from radtripsizer import (bias, budgets, capacitance, currents, frontend, layout, mismatch,
+                              ngspice, prediction, predictions, sizing, speed, vbe)
     failures = (RecordError, KitError, sizing.SizingError, ngspice.SimulationError,
                 vbe.FitError, layout.LayoutError, bias.BiasError, budgets.BudgetError,
                 currents.CurrentsError, frontend.FrontendError, mismatch.MismatchError,
-                prediction.PredictionError, predictions.PredictionsError)
+                prediction.PredictionError, predictions.PredictionsError,
+                capacitance.CapacitanceError, speed.SpeedError)
 
     paths = _paths(args.build, spec.cell, spec.block)
     try:

@@ -58,8 +58,11 @@ WIRE_F        = 5e-15
 # ------------------------------------------------------------------------------
 
 DELAY_BUDGET_NS = 700.0
-LOAD_SIGMA_MV   = 6.0       # latch-load line of the RSS table
-GAIN_SIGMA_MV   = 2.0       # gain-stage mirror line
+# The load and gain-stage lines take what the HBT, resistor and pre-latch
+# lines leave of the 18 mV RSS budget, so the diode nodes carry the least
+# gate area that the trip sigma allows.
+LOAD_SIGMA_MV   = 9.0       # latch-load line of the RSS table
+GAIN_SIGMA_MV   = 4.0       # gain-stage mirror line
 VSG_MAX_V       = 1.30      # 2.60 V falling trip less 1.0 V collector and 0.3 V cascode
 STEERED_VSG_MAX_V = 1.40    # 2.90 V rising trip less 1.35 V hot collector and 0.15 V cascode
 
@@ -89,6 +92,14 @@ UNITS = {
 }
 
 SWITCH_VDS_V = 0.05
+
+# Swing limiter between the diode nodes: a long PMOS held on by its gate at
+# VSS. Once the load has steered, the off diode's node would otherwise rise
+# almost to VDD, and a rail step must first pull it back on the diode-node
+# capacitance. The limiter keeps that swing to a few hundred mV.
+EQUALIZER_UM  = (0.3, 40.0)
+EQUALIZER_VDS = 0.02
+VSG_EQUALIZER_V = 0.9       # the diode nodes sit about this far below VDD
 
 # figures of every device probe, and the form of a probe tag
 PROBE_FIGURES = ("id", "gm", "gds", "vgs", "cg", "cd")
@@ -438,21 +449,22 @@ def alpha_spread(point, area, alpha):
     return alpha * pair_current_sigma("pmos", _gm_over_i(point), area, alpha * area)
 
 
-def mismatch_lines(alpha, m, areas, gm_over_i, diode_a, gm_core, divider_gain):
+def mismatch_lines(alpha, m, areas, gm_over_i, diode_a, gm_core, divider_gain, equalizer=0.0):
     """RSS lines of the latch load and the gain-stage mirrors, in mV at VDD.
 
     The comparators take both diode currents through mirrors, so the diode
     pair counts in full, the cross-coupled pair by alpha and the gain-stage
     mirrors by 1 - alpha (the load's gain 1/(1 - alpha) is ahead of them).
+    The swing limiter adds its share 2 g/gm to 1 - alpha.
     """
     unit = referral_mv(1.0, diode_a, gm_core, divider_gain)
     diode, cross = areas["diode"], alpha * areas["diode"]
     lines = {
         "load_diode_mv": unit * pair_current_sigma("pmos", gm_over_i["load"], diode, diode),
         "load_cross_mv": unit * alpha * pair_current_sigma("pmos", gm_over_i["load"], cross, cross),
-        "gain_pmos_mv":  unit * (1 - alpha) * pair_current_sigma(
+        "gain_pmos_mv":  unit * (1 - alpha + equalizer) * pair_current_sigma(
             "pmos", gm_over_i["gain_p"], m * areas["gain_p"], areas["gain_p"]),
-        "gain_nmos_mv":  unit * (1 - alpha) * pair_current_sigma(
+        "gain_nmos_mv":  unit * (1 - alpha + equalizer) * pair_current_sigma(
             "nmos", gm_over_i["gain_n"], areas["gain_n"], m * areas["gain_n"]),
     }
     lines["load_mv"] = rss([lines["load_diode_mv"], lines["load_cross_mv"]])
@@ -586,6 +598,7 @@ def devices(design, skew):
         ("MP2",  "pmos", w, l, 1, "D2 D2 VDD VDD"),
         ("MP3",  "pmos", cross_w, l, 1, "D1 D2 VDD VDD"),
         ("MP4",  "pmos", cross_w, l, 1, "D2 D1 VDD VDD"),
+        ("MEQ",  "pmos", *EQUALIZER_UM, 1, "D1 VSS D2 VDD"),
 
         # branch A, passed while PL is low: fires at the rising trip
         ("MP5",  "pmos", gain_w, gain_l, m, "GA D2 SA VDD"),
@@ -639,7 +652,14 @@ def final_probes(design, diode_a, vdd):
         {"tag": "mp5r", "type": "pmos", "w": gain_w, "l": gain_l, "gate_of": "mp1",
          "drain_of": "mn1"},
         {"tag": "mn1o", "type": "nmos", "w": n_w, "l": n_l, "gate_of": "mn1", "vds": vdd / 2},
+        {"tag": "meq", "type": "pmos", "w": EQUALIZER_UM[0], "l": EQUALIZER_UM[1],
+         "vgs": vdd - VSG_EQUALIZER_V, "vds": EQUALIZER_VDS},
     ]
+
+
+def equalizer_share(point_meq, point_mp1):
+    """Differential conductance of the limiter over that of a load diode, 2 g/gm."""
+    return 2 * point_meq["gds"] / point_mp1["gm"]
 
 
 # ------------------------------------------------------------------------------
@@ -725,8 +745,10 @@ def size(record, runs_dir, divider_ohm=DIVIDER_OHM, trip_rise_v=TRIP_RISE_V,
              "gain_n": design["gain_n"][0] * design["gain_n"][1]}
     ratios = {"load": _gm_over_i(typical["mp1"]), "gain_p": _gm_over_i(typical["mp5"]),
               "gain_n": _gm_over_i(typical["mn1"])}
+    shares = {"typical": equalizer_share(typical["meq"], typical["mp1"]),
+              "slow": equalizer_share(slow["meq"], slow["mp1"])}
     sigma = mismatch_lines(alpha, m, areas, ratios, diode["typical"],
-                           cores["typical"]["gm_a_per_v"], divider_gain)
+                           cores["typical"]["gm_a_per_v"], divider_gain, shares["typical"])
 
     # gain-stage systematic offset from the drain voltages of its copies
     unit_mv = referral_mv(1.0, diode["typical"], cores["typical"]["gm_a_per_v"], divider_gain)
@@ -794,6 +816,7 @@ def size(record, runs_dir, divider_ohm=DIVIDER_OHM, trip_rise_v=TRIP_RISE_V,
         "pre_latch": pre_latch,
         "switch_drop_v": drop_v,
         "gm_over_i": ratios,
+        "equalizer_share": shares,
     }
     return rounded(result, 5)
 

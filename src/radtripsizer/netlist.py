@@ -12,6 +12,7 @@ BLOCK_PORTS = ("VDD", "VSS", "PGOOD")
 # kit subcircuits as the kit's xschem symbols write them: pins c b e bn, and 1 2 bn
 NPN = "npn13G2"
 RES = "rhigh"
+CMIM = "cap_cmim"
 
 # npn13G2 pins c b e bn of each role, and the instance prefix
 PINS = {
@@ -131,11 +132,19 @@ def block_lines(record, block="uvlo"):
     out.append("")
     out += [f"XRDD_{i + 1} VSS VSS VSS {RES} {size}" for i in range(divider["dummies"])]
 
+    # cascode gates held behind a narrow string, or on the tap itself
+    compensation = extra.get("compensation")
+    gate = "VCASG" if compensation else "VCAS"
+    if compensation:
+        hold = compensation["hold"]
+        out += ["", rhigh_string("RV", hold["units"], hold["w_um"], hold["l_um"],
+                                 "VCAS", "VCASG", "VSS")]
+
     # core, cascodes and the bypass switch of RH
     cascode_size = f"w={_metres(cascode['w_um'])} l={_metres(cascode['l_um'])}"
     out += ["", f"XCORE VIN C1 C2 VSS {record['cell']}",
-            f"XMC1 D1 VCAS C1 VSS sg13_hv_nmos {cascode_size}",
-            f"XMC2 D2 VCAS C2 VSS sg13_hv_nmos {cascode_size}",
+            f"XMC1 D1 {gate} C1 VSS sg13_hv_nmos {cascode_size}",
+            f"XMC2 D2 {gate} C2 VSS sg13_hv_nmos {cascode_size}",
             f"XMH RHT HB VSS VSS sg13_hv_nmos w={_metres(mh['w_um'])} l={_metres(mh['l_um'])}"]
 
     # latch load, gain stage, switches, latches, buffer and clamp
@@ -143,6 +152,13 @@ def block_lines(record, block="uvlo"):
         out.append("")
         for name, device in table.items():
             out += _mos(name, device)
+
+    # kit cmim of the compensation, the injection, the hold and the collector match
+    if compensation:
+        out.append("")
+        for name, cap in compensation["caps"].items():
+            out.append(f"X{name} {cap['pins']} {CMIM} w={_metres(cap['w_um'])} "
+                       f"l={_metres(cap['l_um'])}")
 
     out += ["", f".ends {block}"]
     return out
