@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_capacitance.py    Node capacitance of the array against ngspice AC runs
+# test_capacitance.py    Array node capacitance against ngspice AC runs
 # ------------------------------------------------------------------------------
 import copy
 import json

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# capacitance.py    Capacitance of the array nodes VIN, C1 and C2 for the delay budget
+# capacitance.py    Capacitance of the array nodes for the delay budget
 # ------------------------------------------------------------------------------
 import math
 import numbers

@@ -1,6 +1,6 @@
 npn13G2 and cmim node capacitances at one frequency
 * ------------------------------------------------------------------------------
-* node_caps.sp    Collector, base and cmim capacitance by AC current, C = -Im(I)/(2 pi f)
+* node_caps.sp    Unit, rhigh and cmim capacitances by AC current
 * ------------------------------------------------------------------------------
 .lib cornerHBT.lib @HBT@
 .lib cornerCAP.lib cap_typ

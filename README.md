@@ -35,9 +35,11 @@ tile of the N = 4 pattern, the first core of the project, and is sized and
 held against ngspice only.
 
 Each sizing record also holds the block around the core: the divider (RA,
-RB, RC, RH), the cascodes, MH, the latch load, gain stage and latches, the
-operating points at every corner and temperature, the RSS trip-sigma table
-and every line of the budget table, which `radtripsizer size` prints.
+RB, RC, RH) with its cmim compensation, the held cascode gates, MH, the latch
+load with its swing limiter, gain stage and latches, the operating points at
+every corner and temperature, the RSS trip-sigma table, the delay budget of
+every moving node at all 27 corner and temperature points and every line of
+the budget table, which `radtripsizer size` prints.
 
 ## 2 Tools
 
