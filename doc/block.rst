@@ -158,9 +158,17 @@ Swing limiter MEQ         A 0.3/40 PMOS between D1 and D2 with its gate at VSS. 
                           so the gain-stage line of the trip sigma grows to 12.7 mV
                           and the RSS total to 21.6 mV, above the 18 mV budget and
                           inside the 25 mV limit. The weaker diode also stays on, so
-                          the passed gain branch draws about 1.7 uA once settled at
+                          the passed gain branch draws about 0.5 uA once settled at
                           125 C.
 ========================= ============================================================
+
+Every cmim of the block shares one corner, and the benches run them at
+cap_typ. The share of a step that VIN takes at once then moves by -1.9 and
++1.6 % at cmim 0.9 and 1.1 times typical, and by -1.0 and +1.0 % between the
+HBT corners wcs and bcs, because the bases and strings do not scale with the
+cmim (sizing record of this revision). A rail step from 3.63 V moves VIN by
+about 0.35 V, so 1.9 % is about 7 mV of VIN against the 18 mV that 50 mV of
+VDD gives.
 
 The tool computes the delay of every moving node for the rail and the near
 step in both directions at all 9 corners and 3 temperatures and prints it
@@ -224,10 +232,10 @@ The slowest point is ss_wcs_wcs, -40 C with 1848 ns on the rising step (run
 N12), against the 300 ns stretch figure as well. The speed budget predicts
 the rail steps as the longest, bound by the diode-node line (the load
 recovering from its steered swing on about 17 nA of difference current at
-50 mV past a trip), and reads 1930 ns at its worst step (ss_wcs_wcs, 125 C,
+50 mV past a trip), and reads 1834 ns at its worst step (ss_wcs_wcs, 125 C,
 falling rail step, 1537 ns of it on the diode nodes, sizing record of this
-revision). At tt, -40 C it predicts 1274 and 1382 ns against the bench's
-1214 and 1429 ns, and at ss_wcs_wcs, -40 C 1485 and 1674 ns against 1848 and
+revision). At tt, -40 C it predicts 1181 and 1289 ns against the bench's
+1214 and 1429 ns, and at ss_wcs_wcs, -40 C 1389 and 1578 ns against 1848 and
 1693 ns.
 
 Fourteen ramp points give no figure:
@@ -257,8 +265,12 @@ handover then took the drive away, and both post-latch outputs stayed low
 with both PMOS on. The largest figure of the other 76 points is 8.70 uA at
 ff_wcs_bcs, 125 C and 3.63 V. At ss_bcs_bcs, 125 C and 3.63 V, the point of
 the current budget, the bench reads 7.99 uA against the budget's 6.30 uA
-(+27 %), because the budget does not yet carry the gain-stage current that
-the swing limiter leaves (section 1.2).
+(+27 %). A run of the quiescent bench that saves every branch on VDD reads
+there the divider 2.95 uA, the load 3.34 uA, the GA reset MR1 0.67 uA, the
+passed gain branch 0.52 uA and the clamp pull-up MD2 0.51 uA, so the budget
+misses the last three. MR1 pulls GA to VDD while MSW1 is off, and GA then
+feeds branch A backwards through MP5 into SA and MN1. The passed branch
+draws because the swing limiter keeps the weaker diode on.
 
 4 Checks of the benches
 -----------------------
@@ -294,7 +306,7 @@ base-collector and rhigh units against
 scratch AC runs
 Speed budget at ss, wcs, wcs, -40 C    ``tests/test_benchchecks.py``
 against the bench, within a factor     ``test_predicted_delay_within_a_factor_of_2``
-of 2 (DR-2): 1674 against 1848 ns
+of 2 (DR-2): 1578 against 1848 ns
 Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``,
 125 C, 3.63 V, within 10 % (DR-9)      a listed miss: 7.99 against 6.30 uA (run Q12)
 Pre-latch forced high at 1.0 V (DR-1)  ``tests/test_blockcases.py``
@@ -308,7 +320,8 @@ their own (DR-6)                       ``test_core_load_planted_latching_load_fa
 
 The rows trip_rise, hysteresis, quiescent_current, delay_rise, delay_fall
 and trip_rise_sigma stay in ``signoff/pending`` on the schematic with the
-figures above. The faults r2_plus_20pct and bypass_open are not planted yet,
+figures above, and trip_rise_sigma/schematic with 6 of its 40 Monte Carlo
+samples without a value (run S2). The faults r2_plus_20pct and bypass_open are not planted yet,
 because a fault must turn a passing row into a failing one and both rows
 still fail at 14 points on the clean design. The trip sigma of the RSS table
 reads 21.6 mV against the 18 mV budget (section 1.2).
@@ -328,6 +341,11 @@ N12 The ramp bench on the netlist of this revision at all 27 points through
 Q12 The quiescent bench on the same netlist at all 81 points, the same way.
 M12 ``tests/cases/speed/near_miss.sp`` on the same netlist at all 27 points,
     the same way.
+S2  ``signoff run signoff/uvlo.toml`` on the netlist of this revision, on 8
+    cores: the spec rows gave the same 14 ramp and 4 quiescent points
+    without a value as runs N12 and Q12, 6 of the 40 Monte Carlo samples
+    gave no value (3 stop in ngspice, 3 find no slow-pass crossing), and the
+    four faults were caught.
 N6  Scratch ramp runs at all 27 points of an earlier netlist of this work,
     with the limiter and without the kick cap and the cmim to VSS: 17 points
     ran, with delay_rise 181 to 274 ns and delay_fall 65 to 85 ns. Its deck

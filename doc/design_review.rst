@@ -129,10 +129,10 @@ revision, all in The uvlo block netlist, section 6.
      - The speed budget computes every moving node at all 27 points for the
        rail and near steps in both directions, and is held against the ramp
        bench within a factor of 2 at tt, -40 and 125 C (``tests/test_speed.py``)
-       and at ss, wcs, wcs and -40 C, where it predicts 1674 ns against the
+       and at ss, wcs, wcs and -40 C, where it predicts 1578 ns against the
        bench's 1848 ns (``tests/test_benchchecks.py``
        ``test_predicted_delay_within_a_factor_of_2``, run N12). The budget does
-       not close: its worst step reads 1930 ns, largest line the diode nodes.
+       not close: its worst step reads 1834 ns, largest line the diode nodes.
        Closed as a prediction; the delay rows stay open
        (``uvlo:spec:delay_rise/schematic``, ``uvlo:spec:delay_fall/schematic``).
    * - DR-3 (high)
@@ -210,8 +210,11 @@ revision, all in The uvlo block netlist, section 6.
        ``test_core_current_against_ngspice`` and every ``radtripsizer
        predict`` run). On the netlist of the speed revision the quiescent
        bench reads 7.99 uA there with PGOOD high (run Q12), 27 % above the
-       predicted 6.30 uA, because the swing limiter leaves the passed gain
-       branch drawing about 1.7 uA that the budget does not carry
+       predicted 6.30 uA. A branch run at that point reads the divider
+       2.95 uA, the load 3.34 uA, the GA reset MR1 0.67 uA (it feeds branch
+       A backwards through MP5 while MSW1 is off), the passed gain branch
+       0.52 uA (the swing limiter keeps the weaker diode on) and the clamp
+       pull-up MD2 0.51 uA, and the budget carries the first two
        (``tests/test_benchchecks.py``
        ``test_predicted_quiescent_current_against_the_bench``, a listed
        miss; the previous revision read 6.80 uA, run Q2). Open
@@ -289,8 +292,8 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
      - On the netlist of the speed revision the quiescent bench reads 7.99 uA
        at that point against the 6.30 uA budget, and at most 8.70 uA over the
        76 points that run and settle (run Q12 of The uvlo block netlist). The
-       swing limiter leaves the weaker diode on, so the passed gain branch
-       draws about 1.7 uA that the budget does not carry yet. One point
+       budget misses the GA reset, the passed gain branch and the clamp
+       pull-up, 1.70 uA together at that point (DR-9). One point
        (ss_bcs_bcs, -40 C, 3.3 V) settles with both post-latch outputs low
        and reads 225.8 uA. Open (``uvlo:spec:quiescent_current/schematic``).
    * - DR-19 (medium)

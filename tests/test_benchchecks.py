@@ -415,9 +415,9 @@ def test_predicted_delay_within_a_factor_of_2(record, tmp_path):
 
 @pytest.mark.xfail(strict=True, raises=benchchecks.CheckError,
                    reason="the quiescent bench reads 7.99 uA at ss_bcs_bcs, 125 C, 3.63 V against "
-                   "the 6.30 uA budget (run Q12 of The uvlo block netlist): the swing limiter "
-                   "keeps the weaker diode on, so the passed gain branch draws about 1.7 uA once "
-                   "settled, and the budget's settled gain-stage line is still zero")
+                   "the 6.30 uA budget (run Q12 of The uvlo block netlist); its branches there are "
+                   "the divider 2.95, the load 3.34, the GA reset MR1 0.67, the passed gain branch "
+                   "0.52 and the clamp pull-up MD2 0.51 uA, and the budget carries the first two")
 def test_predicted_quiescent_current_against_the_bench(record, tmp_path):
     """DR-9: the record's quiescent budget against the bench at its own point."""
     point = record["currents"]["budget_point"]

@@ -270,6 +270,6 @@ def test_load_line_against_transient(sized, tmp_path):
 @pytest.mark.xfail(strict=True, reason="the front end's own slow-corner lines keep the "
                    "uncompensated divider (2674 ns of the 3501 ns falling step against 700 ns); "
                    "the block's delay budget with the compensated divider is the speed "
-                   "budget of the record, which reads 1930 ns at its worst step")
+                   "budget of the record, which reads 1834 ns at its worst step")
 def test_delay_budget_closes(sized):
     frontend.check_budget(sized)

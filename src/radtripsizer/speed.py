@@ -184,6 +184,9 @@ def points(record, block, runs_dir):
     string = hold["units"] * square * hold["l_um"] / hold["w_um"]
     hold_s = (string + upper * (total - upper) / total) * comp["caps"]["CV"]["c_f"]
 
+    # what the compensation was sized for at VIN, less the chain above it
+    sized_at_vin = comp["base_f"] + comp["kick_f"] + comp["strings_f"]["vin"]
+
     out = {"vin_f": {hbt: at_vin[hbt]["vin"] for hbt in at_vin}}
     for corner, (mos, hbt, res) in kit.CORNERS.items():
         for temp in TEMPS:
@@ -203,7 +206,7 @@ def points(record, block, runs_dir):
                 "vin_f": vin_f, "tau_s": thevenin * vin_f,
                 "ratio_low": ratios["vin_low"], "ratio_high": ratios["vin_high"],
                 "inject_ratio": comp["caps"]["CINJ"]["c_f"] / (comp["step_ratio"] * (
-                    comp["vin_f"] - comp["base_f"] + vin_f)),
+                    comp["vin_f"] - sized_at_vin + vin_f)),
                 "hold_s": hold_s, "vcas_step_v": 0.0,
                 "c_node": max(nodes.values()), "c_mismatch": abs(nodes["c1"] - nodes["c2"]),
                 "c_diode": caps["diode"] + units["meq"]["cd"], "gm_diode": units["mp1"]["gm"],
