@@ -55,7 +55,7 @@ previous revision, at ff and -40 C the stronger load followed that
 displacement current, and the block released PGOOD at about 2.19 V during the
 power-up and took it back at 2.47 V (run F2). On the netlist of this revision
 the clamp asserts only near 1.02 V of a 20 us power-up at the slow MOS corner
-(run N12, section 3), so it is not active at 1.0 V there.
+(run N17, section 3), so it is not active at 1.0 V there.
 
 The new load raises the latch-load line of the trip sigma from 5.12 to 5.96 mV
 and the RSS total from 16.11 to 16.41 mV (budget 18 mV), the predicted delay
@@ -160,6 +160,10 @@ Swing limiter MEQ         A 0.3/40 PMOS between D1 and D2 with its gate at VSS. 
                           inside the 25 mV limit. The weaker diode also stays on, so
                           the passed gain branch draws about 0.5 uA once settled at
                           125 C.
+Hold bypass MHS           A 1/0.5 PMOS from VCAS to VCASG with its gate at CLRB. While
+                          the clamp is active the held gates follow VCAS, so they
+                          are up when the clamp lets go and fall with a dip. This
+                          removed the power-up release at 125 C of SR-3 (runs N12 and N17).
 ========================= ============================================================
 
 Every cmim of the block shares one corner, and the benches run them at
@@ -212,8 +216,8 @@ given with run R3 in section 6.
 3 Results on the schematic
 --------------------------
 
-Run N12 is the ramp bench on the netlist of this revision at all 27 corner
-and temperature points, and run Q12 the quiescent bench at all 81 corner,
+Run N17 is the ramp bench on the netlist of this revision at all 27 corner
+and temperature points, and run Q17 the quiescent bench at all 81 corner,
 temperature and supply points, one thread a run, through
 ``radtripsizer.blockbench``. The table gives the figures of the points that
 ran to their end.
@@ -221,56 +225,57 @@ ran to their end.
 =================== ============================== ==========================
 Figure              Result                         Limit
 =================== ============================== ==========================
-trip_rise           2.866 to 2.964 V, 13 points    2.80 to 3.00 V
-hysteresis          142.5 to 159.8 mV, 13 points   100 to 200 mV
-delay_rise          1049 to 1848 ns, 13 points     1000 ns
-delay_fall          1231 to 1693 ns, 13 points     1000 ns
-quiescent_current   at most 8.70 uA, 76 points     10 uA
+trip_rise           2.853 to 2.963 V, 18 points    2.80 to 3.00 V
+hysteresis          140.1 to 164.0 mV, 18 points   100 to 200 mV
+delay_rise          980 to 1409 ns, 18 points      1000 ns
+delay_fall          1087 to 1722 ns, 18 points     1000 ns
+quiescent_current   at most 8.70 uA, 77 points     10 uA
 =================== ============================== ==========================
 
-The slowest point is ss_wcs_wcs, -40 C with 1848 ns on the rising step (run
-N12), against the 300 ns stretch figure as well. The speed budget predicts
+The slowest point is ss_bcs_wcs, 125 C with 1722 ns on the falling step, and
+the slowest rising step 1409 ns at ss_bcs_wcs, 27 C (run N17); one point
+(ff_wcs_bcs, -40 C, 980 ns) meets the limit on the rising step, none on the
+falling one, and none the 300 ns stretch figure. The speed budget predicts
 the rail steps as the longest, bound by the diode-node line (the load
 recovering from its steered swing on about 17 nA of difference current at
 50 mV past a trip), and reads 1834 ns at its worst step (ss_wcs_wcs, 125 C,
 falling rail step, 1537 ns of it on the diode nodes, sizing record of this
 revision). At tt, -40 C it predicts 1181 and 1289 ns against the bench's
-1214 and 1429 ns, and at ss_wcs_wcs, -40 C 1389 and 1578 ns against 1848 and
-1693 ns.
+1128 and 1469 ns, and at ss_bcs_bcs, 125 C 1371 and 1444 ns against 1153 and
+1372 ns.
 
-Fourteen ramp points give no figure:
+Nine ramp points give no figure:
 
-- At ss_wcs_bcs, -40 and 27 C, ss_bcs_wcs, -40 C and ss_bcs_bcs, -40 C PGOOD
-  is above VDD/2 from about 0.93 V of the power-up and falls again at 1.01 to
-  1.02 V, because the clamp asserts only near 1.02 V at the slow corner.
-- At ss_wcs_wcs and ss_bcs_wcs, 125 C PGOOD is released at 1.77 to 1.78 V of
-  the power-up and taken back at 2.50 V. The clamp has let go while the held
-  cascode gates still lag the 20 us ramp, and the core saturates.
-- At ff_bcs_bcs, -40 C PGOOD rises from 0.77 V and falls at 0.93 V, and the
-  coarse pass then finds no rising crossing.
-- Seven points stop in ngspice with "timestep too small": ff_wcs_wcs, 125 C,
-  ff_wcs_bcs at all three temperatures, ff_bcs_wcs, -40 and 125 C, and
-  ff_bcs_bcs, 27 C (DR-19). Six name the VBIC instance of the first Q1 or Q2
-  unit, and one the node D1.
+- At ss_wcs_wcs, ss_bcs_wcs and ss_bcs_bcs, -40 C PGOOD is above VDD/2 from
+  about 0.92 V of the power-up and falls again at 1.02 V. Between about 0.86
+  and 1.08 V the clamp detector's 0.3/50 pull-up loses to the subthreshold
+  current of the 10/1 detector, so CLR is low there (SR-3).
+- At ss_wcs_bcs, 27 C PGOOD stays at about 0.13 V up to 3.63 V, so the
+  coarse pass finds no rising crossing (SR-9).
+- Five points stop in ngspice with "timestep too small": tt, ss_wcs_wcs and
+  ss_wcs_bcs, 125 C, and ff_wcs_wcs and ff_bcs_wcs, -40 C (DR-19). Three
+  name the VBIC instance of the first Q1 unit, one the node VCAS and one a
+  node of RA.
 
 Steps of 10 ns that end 40 mV short of a trip (from 2.5 V up, and twice from
 3.63 V down) leave PGOOD where it is at the 22 points where that deck runs to
-its end (run M12), and stop at the five others.
+its end (run M17), and stop at the five others.
 
-Of the 81 quiescent points, four stop in ngspice (tt, 27 C, 3.3 V,
-ss_wcs_bcs, 125 C, 3.63 V, ff_wcs_bcs, 125 C, 3.3 V and ff_bcs_wcs, -40 C,
-3.63 V). At ss_bcs_bcs, -40 C, 3.3 V the run reads 225.8 uA: the
-post-latch flipped when the pre-latch stood at PL 1.76 V and PLB 1.23 V, the
-handover then took the drive away, and both post-latch outputs stayed low
-with both PMOS on. The largest figure of the other 76 points is 8.70 uA at
-ff_wcs_bcs, 125 C and 3.63 V. At ss_bcs_bcs, 125 C and 3.63 V, the point of
-the current budget, the bench reads 7.99 uA against the budget's 6.30 uA
-(+27 %). A run of the quiescent bench that saves every branch on VDD reads
-there the divider 2.95 uA, the load 3.34 uA, the GA reset MR1 0.67 uA, the
-passed gain branch 0.52 uA and the clamp pull-up MD2 0.51 uA, so the budget
-misses the last three. MR1 pulls GA to VDD while MSW1 is off, and GA then
-feeds branch A backwards through MP5 into SA and MN1. The passed branch
-draws because the swing limiter keeps the weaker diode on.
+Of the 81 quiescent points, three stop in ngspice (ss_wcs_wcs, 125 C,
+3.63 V, ff_wcs_bcs, 27 C, 3.63 V and ff_wcs_bcs, 125 C, 3.3 V). At tt,
+-40 C, 3.63 V the run reads 316.7 uA: the latches settle between their
+states after the power-up, with both post-latch outputs low and both PMOS of
+the post-latch on (SR-9; in an earlier netlist of this work the same showed
+at ss_bcs_bcs, -40 C, 3.3 V with 225.8 uA, run Q12). The largest figure of
+the other 77 points is 8.70 uA at ff_wcs_bcs, 125 C and 3.63 V. At
+ss_bcs_bcs, 125 C and 3.63 V, the point of the current budget, the bench
+reads 7.99 uA against the budget's 6.30 uA (+27 %). A run of the quiescent
+bench that saves every branch on VDD reads there the divider 2.95 uA, the
+load 3.34 uA, the GA reset MR1 0.67 uA, the passed gain branch 0.52 uA and
+the clamp pull-up MD2 0.51 uA, so the budget misses the last three. MR1
+pulls GA to VDD while MSW1 is off, and GA then feeds branch A backwards
+through MP5 into SA and MN1. The passed branch draws because the swing
+limiter keeps the weaker diode on.
 
 4 Checks of the benches
 -----------------------
@@ -291,7 +296,7 @@ every branch on VDD, within 1 %,
 cmim included
 Speed budget against the ramp bench    ``tests/test_speed.py``
 within a factor of 2 at tt, -40 C and  ``test_predicted_delay_against_the_ramp_within_a_factor_of_2``
-125 C, both edges
+ss_bcs_bcs, 125 C, both edges
 Share of a 100 mV step that VIN takes  ``test_tap_share_against_a_supply_step``
 at once, predicted against the block
 20 ns after the step, within 15 %
@@ -305,10 +310,10 @@ follow VIN), cmim against its area,
 base-collector and rhigh units against
 scratch AC runs
 Speed budget at ss, wcs, wcs, -40 C    ``tests/test_benchchecks.py``
-against the bench, within a factor     ``test_predicted_delay_within_a_factor_of_2``
-of 2 (DR-2): 1578 against 1848 ns
+against the bench, within a factor     ``test_predicted_delay_within_a_factor_of_2``, a
+of 2 (DR-2)                            listed miss: the bench gives no figure there (SR-3)
 Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``,
-125 C, 3.63 V, within 10 % (DR-9)      a listed miss: 7.99 against 6.30 uA (run Q12)
+125 C, 3.63 V, within 10 % (DR-9)      a listed miss: 7.99 against 6.30 uA (run Q17)
 Pre-latch forced high at 1.0 V (DR-1)  ``tests/test_blockcases.py``
                                        ``test_forced_high_releases_once_inside_the_window``
 Core and load without hysteresis of    ``test_core_load_has_no_hysteresis`` and the planted
@@ -320,10 +325,10 @@ their own (DR-6)                       ``test_core_load_planted_latching_load_fa
 
 The rows trip_rise, hysteresis, quiescent_current, delay_rise, delay_fall
 and trip_rise_sigma stay in ``signoff/pending`` on the schematic with the
-figures above, and trip_rise_sigma/schematic with 6 of its 40 Monte Carlo
-samples without a value (run S2). The faults r2_plus_20pct and bypass_open are not planted yet,
-because a fault must turn a passing row into a failing one and both rows
-still fail at 14 points on the clean design. The trip sigma of the RSS table
+figures above, and trip_rise_sigma/schematic with the Monte Carlo samples
+that give no value (run S3). The faults r2_plus_20pct and bypass_open are not
+planted yet, because a fault must turn a passing row into a failing one and
+both rows still fail at 9 points on the clean design. The trip sigma of the RSS table
 reads 21.6 mV against the 18 mV budget (section 1.2).
 
 6 Runs
@@ -336,23 +341,29 @@ previous revision and are kept for the figures of section 1.
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
-N12 The ramp bench on the netlist of this revision at all 27 points through
-    ``radtripsizer.blockbench`` from a scratch script, 8 runs at once.
-Q12 The quiescent bench on the same netlist at all 81 points, the same way.
-M12 ``tests/cases/speed/near_miss.sp`` on the same netlist at all 27 points,
+N17 The ramp bench on the netlist of this revision at all 27 points through
+    ``radtripsizer.blockbench`` from a scratch script, 6 runs at once.
+Q17 The quiescent bench on the same netlist at all 81 points, the same way.
+M17 ``tests/cases/speed/near_miss.sp`` on the same netlist at all 27 points,
     the same way.
-S2  ``signoff run signoff/uvlo.toml`` on the netlist of this revision, on 8
-    cores: the spec rows gave the same 14 ramp and 4 quiescent points
-    without a value as runs N12 and Q12, 6 of the 40 Monte Carlo samples
-    gave no value (3 stop in ngspice, 3 find no slow-pass crossing), and the
-    four faults were caught.
+S3  ``signoff run signoff/uvlo.toml`` on the netlist of this revision, on 6
+    cores.
+R3  ``radtripsizer.blockbench.run("ramp", ...)`` at tt, 27 C, 3.3 V on one
+    pinned core, on the netlist before the hold bypass: 26.1 s, trip_rise
+    2.902 V, delay_rise 1185 ns, delay_fall 1434 ns.
+N12 The ramp bench at all 27 points on the netlist before the hold bypass,
+    the same way: 13 points ran, delay_rise 1049 to 1848 ns, delay_fall
+    1231 to 1693 ns, and the hot power-up releases of SR-3 showed at
+    ss_wcs_wcs and ss_bcs_wcs, 125 C.
+Q12 The quiescent bench at all 81 points on that netlist.
+S2  ``signoff run signoff/uvlo.toml`` on that netlist, on 8 cores: it gave
+    the same ramp and quiescent points without a value as runs N12 and Q12,
+    6 of the 40 Monte Carlo samples gave no value, and the four faults were
+    caught.
 N6  Scratch ramp runs at all 27 points of an earlier netlist of this work,
     with the limiter and without the kick cap and the cmim to VSS: 17 points
     ran, with delay_rise 181 to 274 ns and delay_fall 65 to 85 ns. Its deck
     and netlist are not committed.
-R3  ``radtripsizer.blockbench.run("ramp", ...)`` on the netlist of this
-    revision at tt, 27 C, 3.3 V on one pinned core: 26.1 s, trip_rise
-    2.902 V, delay_rise 1185 ns, delay_fall 1434 ns.
 RV1 The reviewer's runs of the hand-built netlist of section 1.1: the ramp
     bench at all 27 points and own probe decks for each case, scratch, not
     committed.

@@ -81,7 +81,7 @@ finding of the same number.
        ``tests/test_speed.py`` ``test_tap_share_against_a_supply_step`` holds
        the share of a step that VIN takes at once against the block netlist
        within 15 %; the speed budget prints the uncompensated time beside it.
-       The rail steps read 1049 to 1848 ns at the 13 points that run (run N12
+       The rail steps read 980 to 1722 ns at the 18 points that run (run N17
        of The uvlo block netlist). Open (``uvlo:spec:delay_rise/schematic``,
        ``uvlo:spec:delay_fall/schematic``).
 
@@ -94,7 +94,7 @@ are built (The uvlo block netlist). The cases of DR-6 and DR-11 hold on the
 schematic, and the speed budget of DR-2 holds against the bench within a
 factor of 2; DR-1, DR-5 and DR-9 stay open on the points and faults named in
 their entries, and DR-8 and DR-10 need the block layout. Runs F2, Q2 and S1
-are those of the previous revision and runs N12 and Q12 those of the speed
+are those of the previous revision and runs N17 and Q17 those of the speed
 revision, all in The uvlo block netlist, section 6.
 
 .. list-table::
@@ -128,12 +128,13 @@ revision, all in The uvlo block netlist, section 6.
        over in the direction of the flip.
      - The speed budget computes every moving node at all 27 points for the
        rail and near steps in both directions, and is held against the ramp
-       bench within a factor of 2 at tt, -40 and 125 C (``tests/test_speed.py``)
-       and at ss, wcs, wcs and -40 C, where it predicts 1578 ns against the
-       bench's 1848 ns (``tests/test_benchchecks.py``
-       ``test_predicted_delay_within_a_factor_of_2``, run N12). The budget does
-       not close: its worst step reads 1834 ns, largest line the diode nodes.
-       Closed as a prediction; the delay rows stay open
+       bench within a factor of 2 at tt, -40 C and ss_bcs_bcs, 125 C
+       (``tests/test_speed.py``, run N17). At ss, wcs, wcs and -40 C the bench
+       gives no figure on the netlist of this revision (SR-3), so
+       ``tests/test_benchchecks.py`` ``test_predicted_delay_within_a_factor_of_2``
+       is a listed miss; on the netlist before the hold bypass it predicted
+       1578 ns against the bench's 1848 ns there (run N12). The budget does not
+       close: its worst step reads 1834 ns, largest line the diode nodes. Open
        (``uvlo:spec:delay_rise/schematic``, ``uvlo:spec:delay_fall/schematic``).
    * - DR-3 (high)
      - Collector-substrate leakage of the Q2 array moves the balance by some
@@ -209,7 +210,7 @@ revision, all in The uvlo block netlist, section 6.
        against ngspice (``tests/test_currents.py``
        ``test_core_current_against_ngspice`` and every ``radtripsizer
        predict`` run). On the netlist of the speed revision the quiescent
-       bench reads 7.99 uA there with PGOOD high (run Q12), 27 % above the
+       bench reads 7.99 uA there with PGOOD high (run Q17), 27 % above the
        predicted 6.30 uA. A branch run at that point reads the divider
        2.95 uA, the load 3.34 uA, the GA reset MR1 0.67 uA (it feeds branch
        A backwards through MP5 while MSW1 is off), the passed gain branch
@@ -264,7 +265,7 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
      - The cmim across RA and RB and from VIN to VSS take VIN to its ratio at
        once, and the injection cap from HBN carries the hysteresis step in
        both directions (The uvlo block netlist, sections 1.1 and 1.2). The
-       slow passes show one edge each way at every point that runs (run N12);
+       slow passes show one edge each way at every point that runs (run N17);
        the power-up crossings of section 3 of that document are the clamp's.
        Closed on the schematic for the points that run; the other points stay
        with DR-19 (``uvlo:spec:delay_rise/schematic``).
@@ -276,10 +277,11 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        design holds the collectors still or matches their capacitance.
      - The cascode gates are held behind about 2 Mohm and 2 pF (VCASG), the
        collector nodes are matched by a cmim, and the speed budget has lines
-       for the held gates and the collector nodes at every point. The held
-       gates lag a fast power-up, and at ss_wcs_wcs and ss_bcs_wcs, 125 C the
-       core saturates when the clamp lets go at 1.77 V, so PGOOD is released
-       until 2.50 V (run N12). Open (``uvlo:spec:trip_rise/schematic``).
+       for the held gates and the collector nodes at every point. The hold
+       bypass MHS lets the held gates follow VCAS while the clamp is active,
+       which removed the power-up release at ss_wcs_wcs and ss_bcs_wcs, 125 C
+       (runs N12 and N17). Closed on the points that run
+       (``uvlo:spec:trip_rise/schematic``).
    * - DR-18 (high)
      - The quiescent bench read 9.47 uA at ss, bcs, bcs, 125 C and 3.63 V,
        3.2 uA above the budget.
@@ -291,11 +293,11 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        run M2) with an 8/14 load.
      - On the netlist of the speed revision the quiescent bench reads 7.99 uA
        at that point against the 6.30 uA budget, and at most 8.70 uA over the
-       76 points that run and settle (run Q12 of The uvlo block netlist). The
+       77 points that run and settle (run Q17 of The uvlo block netlist). The
        budget misses the GA reset, the passed gain branch and the clamp
-       pull-up, 1.70 uA together at that point (DR-9). One point
-       (ss_bcs_bcs, -40 C, 3.3 V) settles with both post-latch outputs low
-       and reads 225.8 uA. Open (``uvlo:spec:quiescent_current/schematic``).
+       pull-up, 1.70 uA together at that point (DR-9). One point (tt, -40 C,
+       3.63 V) settles with both post-latch outputs low and reads 316.7 uA
+       (SR-9). Open (``uvlo:spec:quiescent_current/schematic``).
    * - DR-19 (medium)
      - ngspice stops with "timestep too small" in the VBIC instance of the
        first Q1 unit at hot corners.
@@ -303,8 +305,9 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        bench.
      - Every transient now starts from the all-zero state at VDD = 0
        (``uic``), because the operating point at 0 V fails with the cmim in
-       place. Stops remain at seven ramp points, all at the fast MOS corner
-       (run N12), and at four quiescent points (run Q12). Open
+       place. Stops remain at five ramp points (run N17) and at three
+       quiescent points (run Q17), and they move to other points with any
+       change of the netlist. Open
        (``radtripsizer:netlist:uvlo``).
 
 5 Speed revision review
@@ -316,7 +319,8 @@ hand-built netlist of it, the ramp bench at all 27 points and probe decks of
 its own (run RV1 of that document). The headroom at 2.60 V (ss, -40 C, VBC of
 Q1 and Q2 at -42 to -67 mV) and the single edge of the slow passes held.
 The findings below are listed with their state on the netlist of this
-revision. SR-8 was found while working on SR-1.
+revision. SR-8 was found while working on SR-1, and SR-9 in the quiescent
+runs of the revised netlist.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +339,7 @@ revision. SR-8 was found while working on SR-1.
        emitters, strings, kick cap) instead of an upper bound.
      - ``tests/test_speed.py`` ``test_steps_short_of_a_trip_leave_pgood`` at
        tt, 27 C and ss_wcs_wcs, -40 C; the deck leaves PGOOD where it is at
-       the 22 points where it runs to its end (run M12). Closed on those
+       the 22 points where it runs to its end (run M17). Closed on those
        points.
    * - SR-2 (high)
      - A dip from 3.3 V to 1.5 V for 5 us that returns into the hysteresis
@@ -343,30 +347,35 @@ revision. SR-8 was found while working on SR-1.
        PGOOD swings to VDD for about 130 ns during the dip at 16 points.
      - Assert the clamp at once on a falling VDD and hold its release until
        VCASG has come within about 100 mV of VCAS.
-     - The power bench of DR-13, which is not built (``uvlo:spec:trip_rise``).
-       Not changed in this revision. Open.
+     - The hold bypass MHS now takes VCASG down with VCAS while the clamp is
+       active. The dip case belongs to the power bench of DR-13, which is not
+       built, and was not run again (``uvlo:spec:trip_rise``). Open.
    * - SR-3 (high)
      - During a 20 us power-up PGOOD is above VDD/2 between 1.0 V and the
        falling trip: from 0.93 to 1.02 V at the slow MOS corner, where the
        clamp asserts only near 1.02 V, and from 1.77 to 2.50 V at 125 C,
        where the clamp lets go while the held gates lag.
      - Bias the detector so that the clamp asserts below 1.0 V at every
-       corner, and gate its release on VCASG as in SR-2.
-     - The ramp bench's count of crossings from 1.0 V: six points fail so
-       (run N12). Open (``uvlo:spec:trip_rise/schematic``).
+       corner, and let the held gates follow VCAS while the clamp is active.
+     - The hold bypass MHS removed the release at 125 C (runs N12 and N17).
+       At ss_wcs_wcs, ss_bcs_wcs and ss_bcs_bcs, -40 C PGOOD is still above
+       VDD/2 from about 0.92 to 1.02 V: between about 0.86 and 1.08 V the
+       detector's 0.3/50 pull-up loses to the subthreshold current of the
+       10/1 detector, so CLR is low (run N17). Open
+       (``uvlo:spec:trip_rise/schematic``).
    * - SR-4 (medium)
      - The rail rise step from 2.5 V reads 1066 ns at ss_bcs_wcs, 27 C,
        because the held gates leave VBC at +0.1 V through the decision.
      - The swing limiter MEQ shortens the load's recovery from its steered
        swing, which is the longer line.
-     - delay_rise at ss_bcs_wcs, 27 C reads 1407 ns on the netlist of this
-       revision (run N12), after the kick that made the first netlists fast
+     - delay_rise at ss_bcs_wcs, 27 C reads 1409 ns on the netlist of this
+       revision (run N17), after the kick that made the first netlists fast
        was balanced (SR-8). Open with the delay rows.
    * - SR-5 (medium)
      - The ramp bench stops at 6 of 27 points with "timestep too small",
        named at VCAS or in the VBIC instance, always at a PGOOD edge.
      - Bisect the capacitor network at VCAS before sign-off.
-     - Seven ramp points stop on the netlist of this revision (run N12).
+     - Five ramp points stop on the netlist of this revision (run N17).
        Open with DR-19.
    * - SR-6 (medium)
      - At ss_wcs_bcs and ss_bcs_bcs, 125 C the rail rise gives three PGOOD
@@ -374,7 +383,7 @@ revision. SR-8 was found while working on SR-1.
        switches.
      - Strengthen the post-latch hold, or decouple HB from HBN.
      - Both points run with a single edge on the netlist of this revision
-       (ss_bcs_bcs, 125 C reads 1153 ns; run N12), where the injection cap is
+       (ss_bcs_bcs, 125 C reads 1153 ns; run N17), where the injection cap is
        sized without the overshoot. Closed on the schematic.
    * - SR-7 (low)
      - Settled at 3.63 V, the off devices QL carry 1.58 to 1.73 V of VCE,
@@ -395,5 +404,18 @@ revision. SR-8 was found while working on SR-1.
        collector-node match is placed after it.
      - ``tests/test_capacitance.py`` ``test_kick_against_the_unit_run`` and
        ``test_steps_short_of_a_trip_leave_pgood``; delays at the points that
-       run are 1049 to 1848 ns (run N12). Closed as a fault; the speed it
+       run are 980 to 1722 ns (run N17). Closed as a fault; the speed it
        hid is open with the delay rows.
+   * - SR-9 (high)
+     - After a power-up the pre-latch can settle between its states (PL
+       1.76 V, PLB 1.23 V) once the post-latch has flipped and the handover
+       has taken the gain stage's drive away. Both post-latch outputs then
+       stay low with both PMOS on: 316.7 uA at tt, -40 C, 3.63 V (run Q17),
+       225.8 uA at ss_bcs_bcs, -40 C, 3.3 V on the netlist before the hold
+       bypass (run Q12), and PGOOD at 0.13 V up to 3.63 V at ss_wcs_bcs, 27 C
+       (run N17).
+     - Hand over only once the pre-latch has regenerated, or give the
+       pre-latch a hold that cannot balance against the post-latch inputs.
+     - The quiescent and ramp benches at every point. Not changed. Open
+       (``uvlo:spec:quiescent_current/schematic``,
+       ``uvlo:spec:trip_rise/schematic``).

@@ -158,7 +158,7 @@ def test_tap_share_against_a_supply_step(record, tmp_path):
     assert figures["step_share"] == pytest.approx(predicted, rel=0.15)
 
 
-POINTS = [("tt", -40.0), ("tt", 125.0)]
+POINTS = [("tt", -40.0), ("ss_bcs_bcs", 125.0)]
 
 
 @pytest.mark.parametrize("corner, temp", POINTS)

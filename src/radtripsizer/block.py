@@ -41,6 +41,10 @@ ROWS = [
     ("MK3",  "nmos", 1.0, 0.45, "PGOOD CLR VSS VSS"),
     ("MK4",  "pmos", 1.0, 0.45, "PGOOD_B CLRB VDD VDD"),
     ("MK5",  "pmos", 0.3, 0.45, "GA CLRB VDD VDD"),
+
+    # hold bypass: while the clamp is active the held cascode gates follow
+    # VCAS, so they are up when the clamp lets go and drop with a dip
+    ("MHS",  "pmos", 1.0, 0.5,  "VCAS CLRB VCASG VDD"),
 ]
 
 
