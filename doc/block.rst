@@ -347,7 +347,9 @@ Q17 The quiescent bench on the same netlist at all 81 points, the same way.
 M17 ``tests/cases/speed/near_miss.sp`` on the same netlist at all 27 points,
     the same way.
 S3  ``signoff run signoff/uvlo.toml`` on the netlist of this revision, on 6
-    cores.
+    cores, 437 s: the spec rows gave the same 9 ramp and 3 quiescent points
+    without a value as runs N17 and Q17, 2 of the 40 Monte Carlo samples
+    (8 and 36) stop in ngspice, and the four faults were caught.
 R3  ``radtripsizer.blockbench.run("ramp", ...)`` at tt, 27 C, 3.3 V on one
     pinned core, on the netlist before the hold bypass: 26.1 s, trip_rise
     2.902 V, delay_rise 1185 ns, delay_fall 1434 ns.
