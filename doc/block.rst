@@ -53,9 +53,14 @@ of VDD it releases between 2.1 and 2.5 V at -40 C and between 1.7 and 2.3 V at
 corner it releases near 1.4 V, where the core current is already up. In the
 previous revision, at ff and -40 C the stronger load followed that
 displacement current, and the block released PGOOD at about 2.19 V during the
-power-up and took it back at 2.47 V (run F2). On the netlist of this revision
-the clamp asserts only near 1.02 V of a 20 us power-up at the slow MOS corner
-(run N17, section 3), so it is not active at 1.0 V there.
+power-up and took it back at 2.47 V (run F2). On the netlist of the hold
+bypass the clamp asserted only near 1.02 V of a 20 us power-up at the slow
+MOS corner and -40 C (run N17), because its detector output DET lagged the
+supply (SR-3). The clamp kick cap CD of section 1.2 removed that. In the
+power-up of the quiescent bench to 3.63 V in 20 us, CLR is above VDD/2 from
+0.87 V at the three slow points at -40 C and from 0.81 V at tt, -40 C, lets
+go at 2.58 to 2.65 V and at 2.45 V, and PGOOD stays below VDD/2 from 1.0 to
+2.6 V (run P3, section 6).
 
 The new load raises the latch-load line of the trip sigma from 5.12 to 5.96 mV
 and the RSS total from 16.11 to 16.41 mV (budget 18 mV), the predicted delay
@@ -164,6 +169,15 @@ Hold bypass MHS           A 1/0.5 PMOS from VCAS to VCASG with its gate at CLRB.
                           the clamp is active the held gates follow VCAS, so they
                           are up when the clamp lets go and fall with a dip. This
                           removed the power-up release at 125 C of SR-3 (runs N12 and N17).
+Clamp kick cap CD         The smallest kit cmim (7 x 7 um, about 75 fF) from VDD to
+                          the detector output DET. At 0.9 V, ss and -40 C the 0.3/50
+                          pull-up MD2 carries 3.4 nA and DET holds 17.8 fF (run D2,
+                          ``tests/cases/clamp/det_alone.sp``), about what DET needs
+                          to follow a 20 us power-up and less below, so DET lagged
+                          near 0.25 V and CLR was low from about 0.86 to 1.08 V
+                          (SR-3, run N17). CD carries DET up with about four fifths of a
+                          power-up. MD1 discharges it once it turns on, and the
+                          static release point does not change.
 ========================= ============================================================
 
 Every cmim of the block shares one corner, and the benches run them at
@@ -206,76 +220,90 @@ Every transient of both benches starts from the all-zero state at VDD = 0
 (``uic``). That is the true state of a power-up, and the operating point at
 0 V fails once the cmim are in the block.
 
+The maximum time step is 1 us on the coarse and slow passes and 0.1 us on
+the steps of the ramp bench, and 0.1 us in the quiescent bench. With the
+former 2 us, 0.2 us and 1 us, Gear's method held a latch at its balance point
+whenever a decision fell inside a step of more than about four of the latch's
+regeneration time constants: at tt, -40 C, 3.63 V the quiescent run read
+316.7 uA with both latches between their states, and 4.54 uA with a maximum
+step of 0.1 us or 20 ns (SR-9, run C1). The delay figures still depend on the
+step where the decision is marginal: at ss_bcs_wcs, -40 C the rising step
+reads 1446 and 1452 ns with maximum steps of 50 and 20 ns and 2394 ns with 10
+and 5 ns (trapezoidal method, run C1), because the pre-latch there half sets,
+falls back and sets again (SR-10). A step of 10 ns on every ramp run would
+take about 100 s a run and the sign-off run over the CI budget, so the bench
+keeps 0.1 us and the figure at such points is a lower bound.
+
 The slow pass first moved at 10 V/ms between the windows. At five points both
 latches then flipped within one 2 ns step, with no input that drives them,
 after a 1.6 us step during the fast fall, and the same point with another stop
 time did not flip (run P2). At 2 V/ms none of those points flips (run F2).
 The single-thread time of one ramp run on the netlist of this revision is
-given with run R3 in section 6.
+given with run R4 in section 6.
 
 3 Results on the schematic
 --------------------------
 
-Run N17 is the ramp bench on the netlist of this revision at all 27 corner
-and temperature points, and run Q17 the quiescent bench at all 81 corner,
-temperature and supply points, one thread a run, through
+Run N18 is the ramp bench on the netlist of this revision at all 27 corner
+and temperature points, run Q18 the quiescent bench at all 81 corner,
+temperature and supply points, and run M18 the steps that end short of a
+trip at all 27 points, one thread a run, through
 ``radtripsizer.blockbench``. The table gives the figures of the points that
 ran to their end.
 
 =================== ============================== ==========================
 Figure              Result                         Limit
 =================== ============================== ==========================
-trip_rise           2.853 to 2.963 V, 18 points    2.80 to 3.00 V
-hysteresis          140.1 to 164.0 mV, 18 points   100 to 200 mV
-delay_rise          980 to 1409 ns, 18 points      1000 ns
-delay_fall          1087 to 1722 ns, 18 points     1000 ns
-quiescent_current   at most 8.70 uA, 77 points     10 uA
+trip_rise           2.855 to 2.964 V, 22 points    2.80 to 3.00 V
+hysteresis          142.5 to 164.5 mV, 22 points   100 to 200 mV
+delay_rise          986 to 3358 ns, 22 points      1000 ns
+delay_fall          1192 to 1763 ns, 22 points     1000 ns
+quiescent_current   at most 8.76 uA, 81 points     10 uA
 =================== ============================== ==========================
 
-The slowest point is ss_bcs_wcs, 125 C with 1722 ns on the falling step, and
-the slowest rising step 1409 ns at ss_bcs_wcs, 27 C (run N17); one point
-(ff_wcs_bcs, -40 C, 980 ns) meets the limit on the rising step, none on the
+The slowest rising step is ff_bcs_wcs, -40 C with 3358 ns, where the
+pre-latch half sets on the near step, falls back and sets again (SR-10), and
+the slowest falling step ss_bcs_wcs, 125 C with 1763 ns (run N18). Three
+points meet the limit on the rising step (ff_bcs_bcs, 27 C, 986 ns,
+ff_wcs_bcs, -40 C, 988 ns, and ss_bcs_bcs, -40 C, 995 ns), none on the
 falling one, and none the 300 ns stretch figure. The speed budget predicts
 the rail steps as the longest, bound by the diode-node line (the load
 recovering from its steered swing on about 17 nA of difference current at
 50 mV past a trip), and reads 1834 ns at its worst step (ss_wcs_wcs, 125 C,
 falling rail step, 1537 ns of it on the diode nodes, sizing record of this
-revision). At tt, -40 C it predicts 1181 and 1289 ns against the bench's
-1128 and 1469 ns, and at ss_bcs_bcs, 125 C 1371 and 1444 ns against 1153 and
-1372 ns.
+revision).
 
-Nine ramp points give no figure:
-
-- At ss_wcs_wcs, ss_bcs_wcs and ss_bcs_bcs, -40 C PGOOD is above VDD/2 from
-  about 0.92 V of the power-up and falls again at 1.02 V. Between about 0.86
-  and 1.08 V the clamp detector's 0.3/50 pull-up loses to the subthreshold
-  current of the 10/1 detector, so CLR is low there (SR-3).
-- At ss_wcs_bcs, 27 C PGOOD stays at about 0.13 V up to 3.63 V, so the
-  coarse pass finds no rising crossing (SR-9).
-- Five points stop in ngspice with "timestep too small": tt, ss_wcs_wcs and
-  ss_wcs_bcs, 125 C, and ff_wcs_wcs and ff_bcs_wcs, -40 C (DR-19). Three
-  name the VBIC instance of the first Q1 unit, one the node VCAS and one a
-  node of RA.
+Five ramp points stop in ngspice with "timestep too small": ss_bcs_wcs at
+-40 and 27 C, ff_wcs_wcs at -40 and 27 C and ff_bcs_wcs, 125 C (DR-19).
+Four name the VBIC instance of the first Q1 unit and one the node RA_1.
+Each stops on a slow pass at its trip, as a latch starts to regenerate
+after a slow approach. At ss_bcs_wcs, 27 C GB had fallen over 30 us and PLB
+had reached 0.74 V. The search for a cause changed one thing at a time (run
+C1). The trapezoidal method with steps of 2 us and 20 ns runs at all five
+points and stops at four others (tt, ss_bcs_bcs, ss_bcs_wcs, 125 C and
+ss_wcs_wcs, -40 C). Gear's method with 0.5 us and 50 ns stops at three
+others. With gmin at 1e-13 S the four points tried run, and with a 1 Tohm
+resistor from SA to VSS, or one from SB to VSS, all five run. So no
+single node holds the fault, and the stops follow the path of the solution
+through the regeneration. The cold power-up crossings of SR-3 no
+longer show, and ss_wcs_bcs, 27 C, where PGOOD stayed at 0.13 V (SR-9),
+runs and reads 2.947 V.
 
 Steps of 10 ns that end 40 mV short of a trip (from 2.5 V up, and twice from
 3.63 V down) leave PGOOD where it is at the 22 points where that deck runs to
-its end (run M17), and stop at the five others.
+its end (run M18), and stop at the same five points.
 
-Of the 81 quiescent points, three stop in ngspice (ss_wcs_wcs, 125 C,
-3.63 V, ff_wcs_bcs, 27 C, 3.63 V and ff_wcs_bcs, 125 C, 3.3 V). At tt,
--40 C, 3.63 V the run reads 316.7 uA: the latches settle between their
-states after the power-up, with both post-latch outputs low and both PMOS of
-the post-latch on (SR-9; in an earlier netlist of this work the same showed
-at ss_bcs_bcs, -40 C, 3.3 V with 225.8 uA, run Q12). The largest figure of
-the other 77 points is 8.70 uA at ff_wcs_bcs, 125 C and 3.63 V. At
-ss_bcs_bcs, 125 C and 3.63 V, the point of the current budget, the bench
-reads 7.99 uA against the budget's 6.30 uA (+27 %). A run of the quiescent
-bench that saves every branch on VDD reads there the divider 2.95 uA, the
-load 3.34 uA, the GA reset MR1 0.67 uA, the passed gain branch 0.52 uA and
-the clamp pull-up MD2 0.51 uA, so the budget misses the last three. MR1
-pulls GA to VDD while MSW1 is off, and GA then feeds branch A backwards
-through MP5 into SA and MN1. The passed branch draws because the swing
-limiter keeps the weaker diode on.
+All 81 quiescent points run to their end (run Q18). The largest figure is
+8.76 uA at ff_wcs_bcs, 125 C and 3.3 V. The point tt, -40 C, 3.63 V, which
+read 316.7 uA with the former 1 us step (SR-9), reads 4.54 uA. At ss_bcs_bcs,
+125 C and 3.63 V, the point of the current budget, the bench reads 7.99 uA
+against the budget's 7.97 uA (-0.3 %). The budget now carries the settled
+branches from an operating point of the record's own load, gain stage,
+switches, resets and clamp pull-up with the core's collector currents drawn
+from the diode nodes (module ``branches``): 1.16 uA for the passed gain
+branch and the reset MR1 that feeds branch A backwards through MP5, and
+0.51 uA for the clamp pull-up MD2, against 0.52, 0.67 and 0.51 uA in a
+branch run of the quiescent bench (run Q17).
 
 4 Checks of the benches
 -----------------------
@@ -310,10 +338,14 @@ follow VIN), cmim against its area,
 base-collector and rhigh units against
 scratch AC runs
 Speed budget at ss, wcs, wcs, -40 C    ``tests/test_benchchecks.py``
-against the bench, within a factor     ``test_predicted_delay_within_a_factor_of_2``, a
-of 2 (DR-2)                            listed miss: the bench gives no figure there (SR-3)
-Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``,
-125 C, 3.63 V, within 10 % (DR-9)      a listed miss: 7.99 against 6.30 uA (run Q17)
+against the bench, within a factor     ``test_predicted_delay_within_a_factor_of_2``:
+of 2 (DR-2)                            1578 ns against 1738 ns (run N18)
+Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``:
+125 C, 3.63 V, within 10 % (DR-9)      7.97 against 7.99 uA (run Q18)
+Settled branch run: devices on the     ``tests/test_branches.py``
+run's nodes only, collector currents
+and clamp taken off the supply,
+refused inputs
 Pre-latch forced high at 1.0 V (DR-1)  ``tests/test_blockcases.py``
                                        ``test_forced_high_releases_once_inside_the_window``
 Core and load without hysteresis of    ``test_core_load_has_no_hysteresis`` and the planted
@@ -323,30 +355,85 @@ their own (DR-6)                       ``test_core_load_planted_latching_load_fa
 5 Open items
 ------------
 
-The rows trip_rise, hysteresis, quiescent_current, delay_rise, delay_fall
-and trip_rise_sigma stay in ``signoff/pending`` on the schematic with the
-figures above, and trip_rise_sigma/schematic with the Monte Carlo samples
-that give no value (run S3). The faults r2_plus_20pct and bypass_open are not
-planted yet, because a fault must turn a passing row into a failing one and
-both rows still fail at 9 points on the clean design. The trip sigma of the RSS table
-reads 21.6 mV against the 18 mV budget (section 1.2).
+The rows trip_rise, hysteresis, delay_rise, delay_fall and trip_rise_sigma
+stay in ``signoff/pending`` on the schematic with the figures above: five
+ramp points and one of the 40 Monte Carlo samples (sample 25) stop in
+ngspice (DR-19, run S4), and no point but three meets the delay limit.
+quiescent_current/schematic passes at all 81 points and has left the list.
+The faults r2_plus_20pct and bypass_open are not planted yet, because a
+fault must turn a passing row into a failing one and both rows still fail at
+five points on the clean design. The trip sigma of the RSS table reads
+21.6 mV against the 18 mV budget (section 1.2).
+
+Two attempts at the speed in this revision did not close it. They were not
+kept, and their netlists are not committed.
+
+- More core current, paid for by the divider (run X3): the core at 0.75 uA
+  at balance and the divider's target string at 4 Mohm. The front-end search
+  chose a larger load for the larger current, the speed budget's worst step
+  grew from 1834 to 2356 ns (load line 2100 ns), and the bench read
+  1337 and 1490 ns at tt, 27 C against 1214 and 1431 ns (run N18), and
+  2273 ns on the rising step at ss_wcs_wcs, -40 C. The quiescent budget
+  read 8.07 uA and the drift budget's base-current line 8.1 mV.
+- A post-latch set from the pre-latch node that moves last (run PP1): MN5
+  and MN6 replaced by PMOS from PGOOD and PGOOD_B to VDD with their gates
+  on PLB and PL, so that PGOOD moves only once the pre-latch has
+  regenerated (SR-10). 26 of 27 ramp points ran, none stopped in ngspice,
+  and the delays read 959 to 1404 ns rising and 1214 to 1757 ns falling.
+  But at ff_bcs_wcs, -40 C the near rising step gave a 1 ns PGOOD pulse
+  before the edge, because the pre-latch can still fall back after the
+  handover, the rising trips moved up by up to 5.3 mV at the slow corners at
+  -40 C, and the PGOOD-low state then holds only on the 0.3/2 hold devices.
 
 6 Runs
 ------
 
 Every figure above names one of these runs, all on an 8-core machine with one
 thread a ngspice run. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
-previous revision and are kept for the figures of section 1.
+previous revision and are kept for the figures of section 1, and runs N17,
+Q17, M17, S3, R3, N12, Q12, S2 and N6 to the netlists of the speed revision
+before the clamp kick cap.
 
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
-N17 The ramp bench on the netlist of this revision at all 27 points through
+N18 The ramp bench on the netlist of this revision (clamp kick cap, steps of
+    1 us and 0.1 us) at all 27 points through ``radtripsizer.blockbench``
+    from a scratch script, 8 runs at once.
+Q18 The quiescent bench (steps of 0.1 us) on the same netlist at all 81
+    points, the same way.
+M18 ``tests/cases/speed/near_miss.sp`` (steps of 1 us and 0.1 us) on the
+    same netlist at all 27 points, the same way.
+P3  The quiescent bench at ss_wcs_wcs, ss_bcs_wcs, ss_bcs_bcs and tt, -40 C,
+    3.63 V on the same netlist with CLR and PGOOD written out, read by a
+    scratch script.
+D2  ``tests/cases/clamp/det_alone.sp`` through ``radtripsizer.blockbench``
+    at ss_wcs_wcs (mos_ss), -40 C.
+S4  ``signoff run signoff/uvlo.toml`` on the same netlist before the branch
+    lines of the budget were added (the netlist did not change with them),
+    on 8 cores, 591 s: the spec rows gave the same five ramp points without
+    a value as run N18, quiescent_current/schematic passed, 1 of the 40
+    Monte Carlo samples (25) stopped in ngspice, and the four faults were
+    caught.
+R4  ``radtripsizer.blockbench.run("ramp", ...)`` at tt, 27 C, 3.3 V on one
+    pinned core of an otherwise idle machine, from the scratch script of run
+    N18: 27.7 s, trip_rise 2.902 V, delay_rise 1214 ns, delay_fall 1431 ns.
+C1  Scratch runs of the ramp and quiescent decks with one setting changed
+    at a time: the method (Gear or trapezoidal), the maximum steps (2 us to
+    0.5 us on the passes, 0.2 us to 5 ns on the steps), gmin (1e-14 to
+    1e-12 S) and a 1 Tohm resistor from SA or SB to VSS, on this netlist and
+    on the netlist before the clamp kick cap. Their decks are not committed.
+X3  The tool on a copy of the sources with ``current_ua = 0.75`` and the
+    divider target at 4 Mohm, and the ramp bench at eight points on its
+    netlist; not committed.
+PP1 The ramp bench at all 27 points on a copy of this netlist with MN5 and
+    MN6 replaced as section 5 describes; not committed.
+N17 The ramp bench on the netlist of the hold bypass at all 27 points through
     ``radtripsizer.blockbench`` from a scratch script, 6 runs at once.
 Q17 The quiescent bench on the same netlist at all 81 points, the same way.
 M17 ``tests/cases/speed/near_miss.sp`` on the same netlist at all 27 points,
     the same way.
-S3  ``signoff run signoff/uvlo.toml`` on the netlist of this revision, on 6
+S3  ``signoff run signoff/uvlo.toml`` on the netlist of the hold bypass, on 6
     cores, 437 s: the spec rows gave the same 9 ramp and 3 quiescent points
     without a value as runs N17 and Q17, 2 of the 40 Monte Carlo samples
     (8 and 36) stop in ngspice, and the four faults were caught.

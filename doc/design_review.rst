@@ -81,8 +81,8 @@ finding of the same number.
        ``tests/test_speed.py`` ``test_tap_share_against_a_supply_step`` holds
        the share of a step that VIN takes at once against the block netlist
        within 15 %; the speed budget prints the uncompensated time beside it.
-       The rail steps read 980 to 1722 ns at the 18 points that run (run N17
-       of The uvlo block netlist). Open (``uvlo:spec:delay_rise/schematic``,
+       The steps read 986 to 3358 ns rising and 1192 to 1763 ns falling at
+       the 22 points that run (run N18 of The uvlo block netlist). Open (``uvlo:spec:delay_rise/schematic``,
        ``uvlo:spec:delay_fall/schematic``).
 
 3 First review
@@ -94,7 +94,8 @@ are built (The uvlo block netlist). The cases of DR-6 and DR-11 hold on the
 schematic, and the speed budget of DR-2 holds against the bench within a
 factor of 2; DR-1, DR-5 and DR-9 stay open on the points and faults named in
 their entries, and DR-8 and DR-10 need the block layout. Runs F2, Q2 and S1
-are those of the previous revision and runs N17 and Q17 those of the speed
+are those of the previous revision, runs N17 and Q17 those of the speed
+revision before the clamp kick cap and runs N18, Q18 and M18 those of this
 revision, all in The uvlo block netlist, section 6.
 
 .. list-table::
@@ -116,9 +117,11 @@ revision, all in The uvlo block netlist, section 6.
        wcs, -40 C and at tt, 27 C (``tests/test_blockcases.py``
        ``test_forced_high_releases_once_inside_the_window``), and the ramp
        bench's power-up at ss, wcs, wcs and -40 C trips once each way (run
-       F2). PGOOD is released at about 2.19 V during the power-up at
-       ff_wcs_wcs and ff_bcs_wcs, -40 C (DR-17), and 8 of the 40 Monte Carlo
-       samples stop or cross more than once (run S1). Open
+       F2). PGOOD stays below VDD/2 from 1.0 to 2.6 V in the power-up of the
+       quiescent bench at the slow corners and tt, -40 C (run P3), and every
+       ramp point that runs trips once each way (run N18). Five ramp points
+       and 1 of the 40 Monte Carlo samples stop in ngspice (DR-19, run S4).
+       Open
        (``uvlo:spec:trip_rise/schematic``,
        ``uvlo:spec:trip_rise_sigma/schematic``).
    * - DR-2 (high)
@@ -129,11 +132,10 @@ revision, all in The uvlo block netlist, section 6.
      - The speed budget computes every moving node at all 27 points for the
        rail and near steps in both directions, and is held against the ramp
        bench within a factor of 2 at tt, -40 C and ss_bcs_bcs, 125 C
-       (``tests/test_speed.py``, run N17). At ss, wcs, wcs and -40 C the bench
-       gives no figure on the netlist of this revision (SR-3), so
-       ``tests/test_benchchecks.py`` ``test_predicted_delay_within_a_factor_of_2``
-       is a listed miss; on the netlist before the hold bypass it predicted
-       1578 ns against the bench's 1848 ns there (run N12). The budget does not
+       (``tests/test_speed.py``, run N17), and at ss, wcs, wcs and -40 C it
+       predicts 1578 ns against the bench's 1738 ns
+       (``tests/test_benchchecks.py``
+       ``test_predicted_delay_within_a_factor_of_2``, run N18). The budget does not
        close: its worst step reads 1834 ns, largest line the diode nodes. Open
        (``uvlo:spec:delay_rise/schematic``, ``uvlo:spec:delay_fall/schematic``).
    * - DR-3 (high)
@@ -209,17 +211,16 @@ revision, all in The uvlo block netlist, section 6.
      - The predicted core current at res_bcs, 125 C and 3.63 V is held
        against ngspice (``tests/test_currents.py``
        ``test_core_current_against_ngspice`` and every ``radtripsizer
-       predict`` run). On the netlist of the speed revision the quiescent
-       bench reads 7.99 uA there with PGOOD high (run Q17), 27 % above the
-       predicted 6.30 uA. A branch run at that point reads the divider
-       2.95 uA, the load 3.34 uA, the GA reset MR1 0.67 uA (it feeds branch
-       A backwards through MP5 while MSW1 is off), the passed gain branch
-       0.52 uA (the swing limiter keeps the weaker diode on) and the clamp
-       pull-up MD2 0.51 uA, and the budget carries the first two
-       (``tests/test_benchchecks.py``
-       ``test_predicted_quiescent_current_against_the_bench``, a listed
-       miss; the previous revision read 6.80 uA, run Q2). Open
-       (``uvlo:spec:quiescent_current/schematic``).
+       predict`` run). The budget now also carries the settled branches
+       from an operating point of the record's own load, gain stage,
+       switches, resets and clamp pull-up at that point (module
+       ``branches``): 1.16 uA for the passed gain branch and the GA reset
+       MR1, which feeds branch A backwards through MP5 while MSW1 is off, and
+       0.51 uA for the clamp pull-up MD2. It reads 7.97 uA against the
+       bench's 7.99 uA (-0.3 %, ``tests/test_benchchecks.py``
+       ``test_predicted_quiescent_current_against_the_bench``, run Q18; the
+       speed revision's budget read 6.30 uA without them, run Q17). Closed
+       on the schematic.
    * - DR-10 (medium)
      - The ramp time of a large array leaves no room in the CI budget.
      - The instance count is chosen with the ramp time, and CI prints the
@@ -265,8 +266,7 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
      - The cmim across RA and RB and from VIN to VSS take VIN to its ratio at
        once, and the injection cap from HBN carries the hysteresis step in
        both directions (The uvlo block netlist, sections 1.1 and 1.2). The
-       slow passes show one edge each way at every point that runs (run N17);
-       the power-up crossings of section 3 of that document are the clamp's.
+       slow passes show one edge each way at every point that runs (run N18).
        Closed on the schematic for the points that run; the other points stay
        with DR-19 (``uvlo:spec:delay_rise/schematic``).
    * - DR-17 (high)
@@ -280,7 +280,7 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        for the held gates and the collector nodes at every point. The hold
        bypass MHS lets the held gates follow VCAS while the clamp is active,
        which removed the power-up release at ss_wcs_wcs and ss_bcs_wcs, 125 C
-       (runs N12 and N17). Closed on the points that run
+       (runs N12 and N17). Closed on the points that run (run N18)
        (``uvlo:spec:trip_rise/schematic``).
    * - DR-18 (high)
      - The quiescent bench read 9.47 uA at ss, bcs, bcs, 125 C and 3.63 V,
@@ -291,23 +291,26 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        drew 1.2 uA. The front end now holds VSG(MP1) at that current to
        1.40 V (sizing study, budget line "VSG(MP1) steered, hot", 1.25 V in
        run M2) with an 8/14 load.
-     - On the netlist of the speed revision the quiescent bench reads 7.99 uA
-       at that point against the 6.30 uA budget, and at most 8.70 uA over the
-       77 points that run and settle (run Q17 of The uvlo block netlist). The
-       budget misses the GA reset, the passed gain branch and the clamp
-       pull-up, 1.70 uA together at that point (DR-9). One point (tt, -40 C,
-       3.63 V) settles with both post-latch outputs low and reads 316.7 uA
-       (SR-9). Open (``uvlo:spec:quiescent_current/schematic``).
+     - On the netlist of this revision the quiescent bench reads 7.99 uA at
+       that point, at most 8.76 uA over all 81 points (ff_wcs_bcs, 125 C,
+       3.3 V), and every point runs to its end (run Q18 of The uvlo block
+       netlist). The budget carries every branch and reads 7.97 uA there
+       (DR-9). Closed on the schematic, and open on the extracted block
+       (``uvlo:spec:quiescent_current``).
    * - DR-19 (medium)
      - ngspice stops with "timestep too small" in the VBIC instance of the
        first Q1 unit at hot corners.
      - Find the cause and mend the circuit or the deck without loosening the
        bench.
-     - Every transient now starts from the all-zero state at VDD = 0
-       (``uic``), because the operating point at 0 V fails with the cmim in
-       place. Stops remain at five ramp points (run N17) and at three
-       quiescent points (run Q17), and they move to other points with any
-       change of the netlist. Open
+     - Every transient starts from the all-zero state at VDD = 0 (``uic``),
+       because the operating point at 0 V fails with the cmim in place. All
+       81 quiescent points run (run Q18). Five ramp points stop (run N18) and
+       1 of the 40 Monte Carlo samples (run S4), each on a slow pass as a
+       latch starts to regenerate after a slow approach, named in the VBIC
+       instance of the first Q1 unit or at a divider node. One change at a
+       time (method, maximum step, gmin, a 1 Tohm resistor at SA or at SB)
+       moves the stops to other points or removes them at the points tried,
+       so no floating node or single device was found (run C1). Open
        (``radtripsizer:netlist:uvlo``).
 
 5 Speed revision review
@@ -319,8 +322,9 @@ hand-built netlist of it, the ramp bench at all 27 points and probe decks of
 its own (run RV1 of that document). The headroom at 2.60 V (ss, -40 C, VBC of
 Q1 and Q2 at -42 to -67 mV) and the single edge of the slow passes held.
 The findings below are listed with their state on the netlist of this
-revision. SR-8 was found while working on SR-1, and SR-9 in the quiescent
-runs of the revised netlist.
+revision. SR-8 was found while working on SR-1, SR-9 in the quiescent
+runs of the revised netlist, and SR-10 in the convergence runs of the clamp
+kick cap revision (run C1 of The uvlo block netlist).
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +343,7 @@ runs of the revised netlist.
        emitters, strings, kick cap) instead of an upper bound.
      - ``tests/test_speed.py`` ``test_steps_short_of_a_trip_leave_pgood`` at
        tt, 27 C and ss_wcs_wcs, -40 C; the deck leaves PGOOD where it is at
-       the 22 points where it runs to its end (run M17). Closed on those
+       the 22 points where it runs to its end (run M18). Closed on those
        points.
    * - SR-2 (high)
      - A dip from 3.3 V to 1.5 V for 5 us that returns into the hysteresis
@@ -358,32 +362,38 @@ runs of the revised netlist.
      - Bias the detector so that the clamp asserts below 1.0 V at every
        corner, and let the held gates follow VCAS while the clamp is active.
      - The hold bypass MHS removed the release at 125 C (runs N12 and N17).
-       At ss_wcs_wcs, ss_bcs_wcs and ss_bcs_bcs, -40 C PGOOD is still above
-       VDD/2 from about 0.92 to 1.02 V: between about 0.86 and 1.08 V the
-       detector's 0.3/50 pull-up loses to the subthreshold current of the
-       10/1 detector, so CLR is low (run N17). Open
-       (``uvlo:spec:trip_rise/schematic``).
+       At ss_wcs_wcs, ss_bcs_wcs and ss_bcs_bcs, -40 C PGOOD was still above
+       VDD/2 from about 0.92 to 1.02 V (run N17). The detector's output DET
+       lagged the power-up: at 0.9 V the 0.3/50 pull-up carries 3.4 nA, no
+       more than DET's 17.8 fF need to follow it (run D2), and the DC state
+       of the detector alone is high. The clamp kick cap CD (smallest cmim,
+       VDD to DET) carries DET up. CLR is now above VDD/2 from 0.87 V at
+       those points and PGOOD below VDD/2 from 1.0 to 2.6 V (run P3), and
+       the three points run and trip once each way (run N18). Closed on the
+       schematic for the 20 us power-up. The slowest and fastest power-ups
+       belong to the crossings study (``radtripsizer:study:crossings``).
    * - SR-4 (medium)
      - The rail rise step from 2.5 V reads 1066 ns at ss_bcs_wcs, 27 C,
        because the held gates leave VBC at +0.1 V through the decision.
      - The swing limiter MEQ shortens the load's recovery from its steered
        swing, which is the longer line.
-     - delay_rise at ss_bcs_wcs, 27 C reads 1409 ns on the netlist of this
-       revision (run N17), after the kick that made the first netlists fast
-       was balanced (SR-8). Open with the delay rows.
+     - delay_rise at ss_bcs_wcs, 27 C read 1409 ns on the netlist of the
+       hold bypass (run N17), after the kick that made the first netlists
+       fast was balanced (SR-8), and the point stops in ngspice on the
+       netlist of this revision (run N18). Open with the delay rows.
    * - SR-5 (medium)
      - The ramp bench stops at 6 of 27 points with "timestep too small",
        named at VCAS or in the VBIC instance, always at a PGOOD edge.
      - Bisect the capacitor network at VCAS before sign-off.
-     - Five ramp points stop on the netlist of this revision (run N17).
-       Open with DR-19.
+     - Five ramp points stop on the netlist of this revision (run N18), on
+       the slow passes, not at a PGOOD edge of a step. Open with DR-19.
    * - SR-6 (medium)
      - At ss_wcs_bcs and ss_bcs_bcs, 125 C the rail rise gives three PGOOD
        crossings within 10 ns, with HB pushed 0.47 V above VDD when HBN
        switches.
      - Strengthen the post-latch hold, or decouple HB from HBN.
      - Both points run with a single edge on the netlist of this revision
-       (ss_bcs_bcs, 125 C reads 1153 ns; run N17), where the injection cap is
+       (ss_bcs_bcs, 125 C reads 1152 ns; run N18), where the injection cap is
        sized without the overshoot. Closed on the schematic.
    * - SR-7 (low)
      - Settled at 3.63 V, the off devices QL carry 1.58 to 1.73 V of VCE,
@@ -404,7 +414,7 @@ runs of the revised netlist.
        collector-node match is placed after it.
      - ``tests/test_capacitance.py`` ``test_kick_against_the_unit_run`` and
        ``test_steps_short_of_a_trip_leave_pgood``; delays at the points that
-       run are 980 to 1722 ns (run N17). Closed as a fault; the speed it
+       run are 986 to 3358 ns (run N18). Closed as a fault; the speed it
        hid is open with the delay rows.
    * - SR-9 (high)
      - After a power-up the pre-latch can settle between its states (PL
@@ -416,6 +426,32 @@ runs of the revised netlist.
        (run N17).
      - Hand over only once the pre-latch has regenerated, or give the
        pre-latch a hold that cannot balance against the post-latch inputs.
-     - The quiescent and ramp benches at every point. Not changed. Open
-       (``uvlo:spec:quiescent_current/schematic``,
-       ``uvlo:spec:trip_rise/schematic``).
+     - The state was the simulator's. With a maximum step of 1 us the
+       decision of the power-up fell inside one step, and Gear's method,
+       which damps a growing mode once a step exceeds about four of its time
+       constants, held the latches at their balance point. The same run with
+       a maximum step of 0.1 us or 20 ns settles with PGOOD high and reads
+       4.54 uA (run C1). The quiescent bench now steps at most 0.1 us and the
+       ramp bench 1 us on its passes and 0.1 us on its steps. All 81
+       quiescent points settle (run Q18) and ss_wcs_bcs, 27 C trips once
+       each way (run N18). Closed as a bench fault. The handover it points at
+       is SR-10.
+   * - SR-10 (high)
+     - On the near rising step at ff_bcs_wcs, -40 C the pre-latch rises to
+       PL = 1.21 V, the post-latch starts (PGOOD_B at 1.12 V), the handover
+       switches MSW1 off and MR1 resets GA, and PL falls back to 7 uV before
+       the gain stage sets it again about 1.4 us later: delay_rise 3358 ns
+       (run N18). The post-latch input MN5 (2/0.5) answers at a lower PL than
+       the pre-latch's own switching point, so the handover can come before
+       the pre-latch has regenerated. At ss_bcs_wcs, -40 C the same falling
+       back makes delay_rise read 1446 or 2394 ns with maximum steps of 50 or
+       10 ns (run C1).
+     - Set the post-latch, and so the handover, only from a pre-latch that has
+       regenerated. A post-latch set by PMOS from the node that moves last
+       (PLB for a rise, PL for a fall) removed the long delays and the
+       ngspice stops at 26 of 27 points, but left a 1 ns PGOOD pulse at
+       ff_bcs_wcs, -40 C, moved the rising trip up by up to 5.3 mV at the
+       slow corners at -40 C and held PGOOD low only on the hold devices
+       (run PP1), so it was not kept.
+     - The ramp bench at every point. Open with the delay rows
+       (``uvlo:spec:delay_rise/schematic``).

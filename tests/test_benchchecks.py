@@ -403,12 +403,6 @@ def test_supply_current_with_a_branch_left_out_fails(branch_run, left_out):
                                        if name != left_out})
 
 
-@pytest.mark.xfail(strict=True, raises=blockbench.BenchError,
-                   reason="DR-2: the ramp bench gives no figure at ss_wcs_wcs, -40 C, because PGOOD "
-                   "is above VDD/2 from 0.92 to 1.02 V of the 20 us power-up, where the clamp "
-                   "detector's pull-up loses to its subthreshold pull-down (SR-3, run N17 of The "
-                   "uvlo block netlist); the speed budget is held against the bench at tt, -40 C "
-                   "and ss_bcs_bcs, 125 C in tests/test_speed.py")
 def test_predicted_delay_within_a_factor_of_2(record, tmp_path):
     """DR-2: the speed budget's worst step at ss, wcs, wcs, -40 C against the ramp bench."""
     corner, temp, vdd = DELAY_POINT
@@ -419,13 +413,9 @@ def test_predicted_delay_within_a_factor_of_2(record, tmp_path):
     frontend.check_delay(predicted_ns * 1e-9, simulated_ns * 1e-9)
 
 
-@pytest.mark.xfail(strict=True, raises=benchchecks.CheckError,
-                   reason="the quiescent bench reads 7.99 uA at ss_bcs_bcs, 125 C, 3.63 V against "
-                   "the 6.30 uA budget (run Q17 of The uvlo block netlist); its branches there are "
-                   "the divider 2.95, the load 3.34, the GA reset MR1 0.67, the passed gain branch "
-                   "0.52 and the clamp pull-up MD2 0.51 uA, and the budget carries the first two")
 def test_predicted_quiescent_current_against_the_bench(record, tmp_path):
-    """DR-9: the record's quiescent budget against the bench at its own point."""
+    """DR-9: the record's quiescent budget, settled branches included, against
+    the bench at its own point."""
     point = record["currents"]["budget_point"]
     assert kit.CORNERS[point["corner"]][2] == "res_bcs" and point["pgood"] is True
     predicted = benchchecks.budget(record, "quiescent current", "uA")

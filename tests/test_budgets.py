@@ -148,7 +148,7 @@ def test_steered_line_is_the_record_figure_against_its_limit(chosen):
 def test_every_budget_line_is_in_the_record(chosen):
     names = [line["name"] for line in chosen["budgets"]]
     for name in ("trip sigma at VDD", "quiescent current", "core current", "divider current",
-                 "gain stage, settled", "leakage at 125 C", "VBC of every npn13G2",
+                 "gain branches, settled", "clamp pull-up, settled", "leakage at 125 C", "VBC of every npn13G2",
                  "VCE of Q1 and Q2 at 3.63 V", "headroom at ss, -40 C",
                  "VSG(MP1) steered, hot", "delay, worst step",
                  "gain stage near a trip", "pre-latch offset", "drift",

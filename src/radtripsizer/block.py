@@ -78,6 +78,16 @@ HOLD_UNITS    = 14          # narrow rhigh units from VCAS to VCASG
 HOLD_UNIT_UM  = (0.5, 50.0) # W, L of a hold unit, about 143 kohm
 CMIM_SIDE_MIN = 7.0         # um, the kit's smallest cmim
 
+# cmim from VDD to the clamp detector's output DET. At 0.9 V, ss and -40 C
+# the 0.3/50 pull-up MD2 carries about 3.4 nA, no more than DET's 18 fF of
+# drain and gate need to follow a power-up to 3.63 V in 20 us, and less below
+# (scratch DC and AC runs of the detector alone, run D2 of The uvlo block
+# netlist). DET then lagged near 0.25 V, CLR stayed low and PGOOD crossed
+# VDD/2 between about 0.92 and 1.02 V (SR-3). The smallest kit cmim, about
+# 75 fF, carries DET up with about four fifths of a power-up, and MD1
+# discharges it once it turns on; the static release point is unchanged.
+CLAMP_KICK_F  = 70.0e-15
+
 
 def cmim_side(farad):
     """Side of a square cmim of the given capacitance, in um on the grid."""
@@ -108,7 +118,8 @@ def compensation(divider, vin_f, c1_f, c2_f, kick_f, strings):
     at VDD, so the injection cap moves to the upper side and sets the higher
     ratio of that state. The kick cap from VIN to C1 matches the
     base-collector coupling of Q2 less Q1, so a step at VIN puts equal charge
-    through both cascodes.
+    through both cascodes. The caps also carry the clamp's kick cap CD from VDD
+    to DET, which does not depend on the divider.
     """
     for name, value in (("base", vin_f), ("C1", c1_f), ("C2", c2_f), ("kick", kick_f),
                         ("VIN string", strings.get("vin")), ("VCAS string", strings.get("vcas"))):
@@ -131,13 +142,14 @@ def compensation(divider, vin_f, c1_f, c2_f, kick_f, strings):
     # collector nodes to an AC ground, the kick cap counted on C1
     c1_total, c2_total = c1_f + kick_f, c2_f
     values = {"CA": upper_a, "CB": upper_b, "CC": COMP_VIN_F, "CINJ": inject, "CK": kick_f,
-              "CV": HOLD_F}
+              "CV": HOLD_F, "CD": CLAMP_KICK_F}
     if c2_total > c1_total:
         values["CM1"] = c2_total - c1_total
     elif c1_total > c2_total:
         values["CM2"] = c1_total - c2_total
     pins = {"CA": "VDD VCAS", "CB": "VCAS VIN", "CC": "VIN VSS", "CINJ": "HBN VIN",
-            "CK": "VIN C1", "CV": "VCASG VSS", "CM1": "C1 VSS", "CM2": "C2 VSS"}
+            "CK": "VIN C1", "CV": "VCASG VSS", "CD": "VDD DET", "CM1": "C1 VSS",
+            "CM2": "C2 VSS"}
     caps = {}
     for name, farad in values.items():
         side = cmim_side(farad)

@@ -5,7 +5,7 @@ import json
 from importlib import resources
 from pathlib import Path
 
-from radtripsizer import bias, capacitance, currents, frontend, mismatch, netlist, speed
+from radtripsizer import bias, branches, capacitance, currents, frontend, mismatch, netlist, speed
 from radtripsizer import block as blocklib
 from radtripsizer.record import rounded
 
@@ -105,6 +105,11 @@ def size(record, spec, runs_dir, calibration=None):
 
     # currents, leakage and area
     table = currents.quiescent_table(record, divider, runs_dir)
+    budget_point = _point(table["rows"])
+    try:
+        settled = branches.settled(block, budget_point, runs_dir)
+    except branches.BranchError as error:
+        raise BudgetError(str(error)) from None
     leakage = currents.leakage_line(record, runs_dir, devices)
     shift = currents.leakage_shift(record, runs_dir, table["resistances"], table["vbe"])
     area = currents.area_budget(record, divider, devices)
@@ -128,7 +133,8 @@ def size(record, spec, runs_dir, calibration=None):
         "operating": {"rows": _compact(operating["rows"]), "extremes": operating["extremes"],
                       "passes": operating["passes"], "base": operating["base"],
                       "vsg_bench_v": operating["vsg_load_v"]},
-        "currents": {"worst": table["worst"], "budget_point": _point(table["rows"]),
+        "currents": {"worst": table["worst"], "budget_point": budget_point,
+                     "branches": {key: settled[key] for key in ("gain_a", "clamp_a")},
                      "leakage": leakage["worst"], "leakage_shift": _shift(shift),
                      "area": area},
         "mismatch": sigma,
@@ -222,7 +228,11 @@ def lines(record, block):
     headroom = headroom_ss_cold(operating, front["vsg_mp1_ss_m40_v"])
     drift = drift_terms(record, block)
     drift_total = sum(drift.values())
-    quiescent = point["total_a"] + flows["leakage"]["total_a"] + front["band"]["settled_a"]
+    # the settled branches come from the record's own devices at the budget
+    # point (module branches); the front end's band model sets them to zero
+    settled = flows["branches"]
+    quiescent = (point["total_a"] + flows["leakage"]["total_a"] + settled["gain_a"]
+                 + settled["clamp_a"])
     sigma = block["mismatch"]["total_mv"]
     slowest = block["speed"]["worst"]
     return [
@@ -230,14 +240,17 @@ def lines(record, block):
               "RSS of the mismatch table, HBT term calibrated to the core Monte Carlo"),
         _line("quiescent current", quiescent * 1e6, "uA", QUIESCENT_A * 1e6,
               quiescent <= QUIESCENT_A,
-              f"core, divider, settled gain stage and leakage at {point['corner']}, 125 C, "
+              f"core, divider, settled branches and leakage at {point['corner']}, 125 C, "
               f"3.63 V, PGOOD {'high' if point['pgood'] else 'low'}"),
         _line("core current", point["core_a"] * 1e6, "uA", CORE_A * 1e6, None,
               f"(VIN - VBE1)/R2 above balance, VIN {point['vin_v']:.4f} V"),
         _line("divider current", point["divider_a"] * 1e6, "uA", DIVIDER_A * 1e6, None,
               f"{divider['total_ohm'] / 1e6:.3f} Mohm string"),
-        _line("gain stage, settled", front["band"]["settled_a"] * 1e6, "uA", 0.0,
-              front["band"]["settled_a"] == 0.0, "bias switches pass no branch once steered"),
+        _line("gain branches, settled", settled["gain_a"] * 1e6, "uA", None, None,
+              "passed branch with the limiter's weaker diode on, and the reset of the other "
+              "branch feeding it backwards"),
+        _line("clamp pull-up, settled", settled["clamp_a"] * 1e6, "uA", None, None,
+              "MD2 against MD1 once the clamp has let go"),
         _line("leakage at 125 C", flows["leakage"]["total_a"] * 1e9, "nA", LEAKAGE_A * 1e9,
               flows["leakage"]["total_a"] <= LEAKAGE_A,
               f"array and MOS junctions, worst at {flows['leakage']['corner']}"),

@@ -18,12 +18,12 @@ set wr_vecnames
 * coarse trips
 * every pass starts from the all-zero state at VDD = 0 (uic): the
 * operating point at 0 V fails once the cmim are in the block
-tran 0.1u 1171u 0 2u uic
+tran 0.1u 1171u 0 1u uic
 meas tran coarse_rise find v(vdd) when v(pgood)=v(half) rise=1 td=25u
 meas tran coarse_fall find v(vdd) when v(pgood)=v(half) fall=1 td=596u
 
 * slow pass: 0.1 V/ms through each window, 2 V/ms elsewhere. At 10 V/ms the
-* 2 us steps let both latches flip without cause in some runs, while the same
+* former 2 us steps let both latches flip without cause in some runs, while the same
 * point with another stop time did not, so the faster segments are not used.
 let rlo = coarse_rise - 0.06
 let rhi = coarse_rise + 0.015
@@ -57,7 +57,7 @@ let t7 = t6 + 1e-6 + (flo - 2.5) * 5e-4
 let tstop = t7 + 5e-6
 set tturn = "$&t4"
 alter @vdd[pwl] = [ 0 0 1e-6 0 21e-6 2.5 $&t1 $&rlo $&t2 $&rhi $&t3 3.63 $&t4 3.63 $&t5 $&fhi $&t6 $&flo $&t7 2.5 ]
-tran 0.1u $&tstop 0 2u uic
+tran 0.1u $&tstop 0 1u uic
 wrdata ramp_trips.txt v(vdd) v(pgood)
 meas tran slow_rise find v(vdd) when v(pgood)=v(half) rise=1 td=25u
 meas tran slow_fall find v(vdd) when v(pgood)=v(half) fall=1 td=$tturn
@@ -67,7 +67,7 @@ meas tran slow_fall find v(vdd) when v(pgood)=v(half) fall=1 td=$tturn
 let upmiss = slow_rise - 0.04
 let downmiss = slow_fall + 0.04
 alter @vdd[pwl] = [ 0 0 1e-6 0 21e-6 2.5 60e-6 2.5 60.01e-6 $&upmiss 90e-6 $&upmiss 100e-6 3.63 130e-6 3.63 130.01e-6 $&downmiss 160e-6 $&downmiss 161e-6 3.63 190e-6 3.63 191e-6 $&downmiss 220e-6 $&downmiss ]
-tran 0.01u 220u 0 0.2u uic
+tran 0.01u 220u 0 0.1u uic
 wrdata near_miss.txt v(vdd) v(pgood)
 .endc
 

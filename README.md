@@ -34,12 +34,14 @@ Q1's collector and is signed off beside `uvlo_core`. `uvlo_core_n4` is one
 tile of the N = 4 pattern, the first core of the project, and is sized and
 held against ngspice only.
 
-Each sizing record also holds the block around the core: the divider (RA,
-RB, RC, RH) with its cmim compensation, the held cascode gates, MH, the latch
-load with its swing limiter, gain stage and latches, the operating points at
-every corner and temperature, the RSS trip-sigma table, the delay budget of
-every moving node at all 27 corner and temperature points and every line of
-the budget table, which `radtripsizer size` prints.
+Each sizing record also holds the block around the core: the divider (RA, RB,
+RC, RH) with its cmim compensation, the held cascode gates, MH, the clamp with
+its kick cap, the latch load with its swing limiter, gain stage and latches,
+the operating points at every corner and temperature, the settled currents of
+the gain branches, resets and clamp pull-up at the budget point, the RSS trip-
+sigma table, the delay budget of every moving node at all 27 corner and
+temperature points and every line of the budget table, which `radtripsizer
+size` prints.
 
 ## 2 Tools
 
