@@ -178,6 +178,14 @@ Clamp kick cap CD         The smallest kit cmim (7 x 7 um, about 75 fF) from VDD
                           (SR-3, run N17). CD carries DET up with about four fifths of a
                           power-up. MD1 discharges it once it turns on, and the
                           static release point does not change.
+Post-latch inputs MN5,    1/1 NMOS instead of 2/0.5. At 2/0.5 the post-latch input
+MN6                       switched at a lower PL than the pre-latch's own switching
+                          point, so the post-latch flipped, the handover took the
+                          gain stage's drive away and the pre-latch fell back before
+                          it had regenerated (SR-10). The longer input follows a
+                          regenerated pre-latch. The worst rising step went from
+                          3358 ns (run N18) to 1411 ns (run S5), and every ramp point
+                          and Monte Carlo sample runs to its end.
 ========================= ============================================================
 
 Every cmim of the block shares one corner, and the benches run them at
@@ -221,18 +229,25 @@ Every transient of both benches starts from the all-zero state at VDD = 0
 0 V fails once the cmim are in the block.
 
 The maximum time step is 1 us on the coarse and slow passes and 0.1 us on
-the steps of the ramp bench, and 0.1 us in the quiescent bench. With the
+the steps of the ramp bench, and 0.1 us in the quiescent bench, which also
+runs at reltol 1e-5 against the ramp bench's 1e-4 (section 3). With the
 former 2 us, 0.2 us and 1 us, Gear's method held a latch at its balance point
 whenever a decision fell inside a step of more than about four of the latch's
 regeneration time constants: at tt, -40 C, 3.63 V the quiescent run read
 316.7 uA with both latches between their states, and 4.54 uA with a maximum
-step of 0.1 us or 20 ns (SR-9, run C1). The delay figures still depend on the
-step where the decision is marginal: at ss_bcs_wcs, -40 C the rising step
-reads 1446 and 1452 ns with maximum steps of 50 and 20 ns and 2394 ns with 10
-and 5 ns (trapezoidal method, run C1), because the pre-latch there half sets,
-falls back and sets again (SR-10). A step of 10 ns on every ramp run would
-take about 100 s a run and the sign-off run over the CI budget, so the bench
-keeps 0.1 us and the figure at such points is a lower bound.
+step of 0.1 us or 20 ns (SR-9, run C1). The delay figures depend on the
+step. On the netlist before the post-latch change the rising step at
+ss_bcs_wcs, -40 C read 1446 and 1452 ns with maximum steps of 50 and 20 ns
+and 2394 ns with 10 and 5 ns (trapezoidal method, run C1), because the
+pre-latch there half set, fell back and set again (SR-10). On the netlist of
+this revision a maximum step of 10 ns on the step pass gives delays 13 to
+103 ns longer than the bench's 0.1 us at six points (ss_bcs_wcs at -40 and
+125 C, tt, 27 C, ff_wcs_bcs, 27 C, ss_wcs_wcs, -40 C and ff_bcs_wcs, -40 C),
+at most 8 % of the figure, and the worst figures of each edge move from
+1411 to 1433 ns and from 1785 to 1800 ns (run C2). A step of 10 ns on every
+ramp run would take about 100 s a run and the sign-off run over the CI
+budget, so the bench keeps 0.1 us and its delays are lower bounds by up to
+about 8 %.
 
 The slow pass first moved at 10 V/ms between the windows. At five points both
 latches then flipped within one 2 ns step, with no input that drives them,
@@ -244,66 +259,94 @@ given with run R4 in section 6.
 3 Results on the schematic
 --------------------------
 
-Run N18 is the ramp bench on the netlist of this revision at all 27 corner
-and temperature points, run Q18 the quiescent bench at all 81 corner,
-temperature and supply points, and run M18 the steps that end short of a
-trip at all 27 points, one thread a run, through
-``radtripsizer.blockbench``. The table gives the figures of the points that
-ran to their end.
+Run S5 is ``signoff run signoff/uvlo.toml`` on the netlist of this revision:
+the ramp bench at all 27 corner and temperature points, the quiescent bench
+at all 81 corner, temperature and supply points and the 40 Monte Carlo
+samples, one thread a run. Run Q20 is the quiescent bench with its
+tolerance tightened as described below at all 81 points, and run M19 the
+steps that end short of a trip at all 27 points, both through
+``radtripsizer.blockbench``. The table gives the figures of runs S5 and
+Q20.
 
 =================== ============================== ==========================
 Figure              Result                         Limit
 =================== ============================== ==========================
-trip_rise           2.855 to 2.964 V, 22 points    2.80 to 3.00 V
-hysteresis          142.5 to 164.5 mV, 22 points   100 to 200 mV
-delay_rise          986 to 3358 ns, 22 points      1000 ns
-delay_fall          1192 to 1763 ns, 22 points     1000 ns
+trip_rise           2.854 to 2.965 V, 27 points    2.80 to 3.00 V
+hysteresis          141.0 to 169.5 mV, 27 points   100 to 200 mV
+delay_rise          967 to 1411 ns, 27 points      1000 ns
+delay_fall          1200 to 1785 ns, 27 points     1000 ns
+trip_rise_sigma     24.4 mV, 40 samples            25 mV
 quiescent_current   at most 8.76 uA, 81 points     10 uA
 =================== ============================== ==========================
 
-The slowest rising step is ff_bcs_wcs, -40 C with 3358 ns, where the
-pre-latch half sets on the near step, falls back and sets again (SR-10), and
-the slowest falling step ss_bcs_wcs, 125 C with 1763 ns (run N18). Three
-points meet the limit on the rising step (ff_bcs_bcs, 27 C, 986 ns,
-ff_wcs_bcs, -40 C, 988 ns, and ss_bcs_bcs, -40 C, 995 ns), none on the
-falling one, and none the 300 ns stretch figure. The speed budget predicts
-the rail steps as the longest, bound by the diode-node line (the load
-recovering from its steered swing on about 17 nA of difference current at
-50 mV past a trip), and reads 1834 ns at its worst step (ss_wcs_wcs, 125 C,
-falling rail step, 1537 ns of it on the diode nodes, sizing record of this
-revision).
+The slowest rising step is ss_bcs_wcs, -40 C with 1411 ns, and the slowest
+falling step ss_bcs_wcs, 125 C with 1785 ns (run S5). Two points meet the
+limit on the rising step at the bench's time step (ff_wcs_bcs, 27 C, 967 ns,
+and ff_bcs_bcs, 27 C, 989 ns), none on the falling one, and none the 300 ns
+stretch figure. With a maximum step of 10 ns ff_wcs_bcs, 27 C reads 1043 ns
+(run C2, section 2). The speed budget predicts the rail steps as the longest, bound by the diode-node
+line (the load recovering from its steered swing on about 17 nA of
+difference current at 50 mV past a trip), and reads 1834 ns at its worst
+step (ss_wcs_wcs, 125 C, falling rail step, 1537 ns of it on the diode
+nodes, sizing record of this revision).
 
-Five ramp points stop in ngspice with "timestep too small": ss_bcs_wcs at
--40 and 27 C, ff_wcs_wcs at -40 and 27 C and ff_bcs_wcs, 125 C (DR-19).
-Four name the VBIC instance of the first Q1 unit and one the node RA_1.
-Each stops on a slow pass at its trip, as a latch starts to regenerate
-after a slow approach. At ss_bcs_wcs, 27 C GB had fallen over 30 us and PLB
-had reached 0.74 V. The search for a cause changed one thing at a time (run
-C1). The trapezoidal method with steps of 2 us and 20 ns runs at all five
-points and stops at four others (tt, ss_bcs_bcs, ss_bcs_wcs, 125 C and
-ss_wcs_wcs, -40 C). Gear's method with 0.5 us and 50 ns stops at three
-others. With gmin at 1e-13 S the four points tried run, and with a 1 Tohm
-resistor from SA to VSS, or one from SB to VSS, all five run. So no
-single node holds the fault, and the stops follow the path of the solution
-through the regeneration. The cold power-up crossings of SR-3 no
-longer show, and ss_wcs_bcs, 27 C, where PGOOD stayed at 0.13 V (SR-9),
-runs and reads 2.947 V.
+The 40 Monte Carlo samples at tt, 27 C read 2.839 to 2.960 V with a mean of
+2.897 V and a sigma of 24.4 mV, inside the 25 mV limit by 0.6 mV (run S5).
+The RSS table predicts 21.6 mV, 11 % less, about the spread of a 40-sample
+estimate. Both lie above the 18 mV budget (section 1.2).
+
+All 27 ramp points and all 40 samples run to their end. With reltol at
+1e-4, as in the ramp bench, one of the 81 quiescent points stopped in
+ngspice with "timestep too small" (run S5): ff_wcs_bcs,
+-40 C, 3.63 V, at 17.78 us of the power-up, where VDD passes 3.05 V and the
+pre-latch regenerates with about 170 uA through its input and hold devices.
+ngspice names the VBIC instance of the first Q1 unit (DR-19). In the last
+five accepted points every node, the models' inner nodes included, lies
+between the rails or within 0.2 mV of them. At that point a maximum step of
+0.2 us, 50 ns or 20 ns, reltol 1e-5, abstol 1e-14, vntol 1e-7, chgtol 1e-16,
+gmin 1e-13, the trapezoidal method or the sparse solver in place of KLU each
+let it run, and itl4 of 50 or 100 does not (run C2). With the sparse solver
+all 81 quiescent points run but ss_wcs_wcs, -40 C, 3.63 V, and all 27 ramp
+points, the 40 samples and the six ramp runs that stopped on the netlist
+before this revision (runs N18 and S4) run. So the stop is a numerical event
+on the solution's path through a regeneration, and it is rarer since the
+post-latch change: 1 of 148 runs of the sign-off set stops, against 6 of 148
+in run S4. The quiescent bench now runs at reltol 1e-5, which lets all 81
+points run to their end and changes no figure by more than 0.01 nA against
+the sparse-solver run at 1e-4 (runs Q20 and C2). It costs about 35 % more
+time a run, a few seconds there. The ramp bench keeps 1e-4: at about 30 s a
+run the same 35 % would add about 6 minutes to a sign-off run on 2 cores,
+and all its points run.
+
+The solver moves the delays. With the sparse solver the 27 ramp points and
+40 samples give the same trips within 0.09 mV, the same hysteresis within
+0.12 mV and the same sigma within 0.01 mV as KLU, but delays that differ by
+-75 to +96 ns at a point, with the extremes within 3 ns (run C2). Section 2
+gives the dependence on the time step.
 
 Steps of 10 ns that end 40 mV short of a trip (from 2.5 V up, and twice from
-3.63 V down) leave PGOOD where it is at the 22 points where that deck runs to
-its end (run M18), and stop at the same five points.
+3.63 V down) leave PGOOD where it is at all 27 points (run M19).
 
-All 81 quiescent points run to their end (run Q18). The largest figure is
-8.76 uA at ff_wcs_bcs, 125 C and 3.3 V. The point tt, -40 C, 3.63 V, which
-read 316.7 uA with the former 1 us step (SR-9), reads 4.54 uA. At ss_bcs_bcs,
-125 C and 3.63 V, the point of the current budget, the bench reads 7.99 uA
-against the budget's 7.97 uA (-0.3 %). The budget now carries the settled
-branches from an operating point of the record's own load, gain stage,
-switches, resets and clamp pull-up with the core's collector currents drawn
-from the diode nodes (module ``branches``): 1.16 uA for the passed gain
+The largest quiescent figure is 8.76 uA at ff_wcs_bcs, 125 C and 3.3 V
+(runs S5 and Q20), and ff_wcs_bcs, -40 C, 3.63 V reads 5.59 uA (run Q20).
+The point tt, -40 C, 3.63 V, which
+read 316.7 uA with the former 1 us step (SR-9), reads 4.54 uA. At
+ss_bcs_bcs, 125 C and 3.63 V, the point of the current budget, the bench
+reads 7.99 uA against the budget's 7.97 uA (-0.3 %). The budget carries the
+settled branches from an operating point of the record's own load, gain
+stage, switches, resets and clamp pull-up with the core's collector currents
+drawn from the diode nodes (module ``branches``): 1.16 uA for the passed gain
 branch and the reset MR1 that feeds branch A backwards through MP5, and
 0.51 uA for the clamp pull-up MD2, against 0.52, 0.67 and 0.51 uA in a
 branch run of the quiescent bench (run Q17).
+
+On the netlist before the post-latch change five ramp points (ss_bcs_wcs at
+-40 and 27 C, ff_wcs_wcs at -40 and 27 C and ff_bcs_wcs, 125 C) and one of
+the 40 samples stopped, each on a slow pass as a latch started to regenerate
+after a slow approach (runs N18 and S4). The search for a cause then changed
+one thing at a time (run C1): the method, the maximum steps, gmin and a
+1 Tohm resistor from SA or SB to VSS each moved the stops to other points or
+removed them at the points tried.
 
 4 Checks of the benches
 -----------------------
@@ -339,9 +382,9 @@ base-collector and rhigh units against
 scratch AC runs
 Speed budget at ss, wcs, wcs, -40 C    ``tests/test_benchchecks.py``
 against the bench, within a factor     ``test_predicted_delay_within_a_factor_of_2``:
-of 2 (DR-2)                            1578 ns against 1738 ns (run N18)
+of 2 (DR-2)                            1578 ns against 1699 ns (run S5)
 Predicted quiescent current at res_bcs ``test_predicted_quiescent_current_against_the_bench``:
-125 C, 3.63 V, within 10 % (DR-9)      7.97 against 7.99 uA (run Q18)
+125 C, 3.63 V, within 10 % (DR-9)      7.97 against 7.99 uA (run S5)
 Settled branch run: devices on the     ``tests/test_branches.py``
 run's nodes only, collector currents
 and clamp taken off the supply,
@@ -350,23 +393,43 @@ Pre-latch forced high at 1.0 V (DR-1)  ``tests/test_blockcases.py``
                                        ``test_forced_high_releases_once_inside_the_window``
 Core and load without hysteresis of    ``test_core_load_has_no_hysteresis`` and the planted
 their own (DR-6)                       ``test_core_load_planted_latching_load_fails``
+Trips and hysteresis at tt, 27 C      ``tests/test_benchchecks.py``
+against the specification's limits,    ``test_ramp_inside_the_specification_at_tt``, with
+read from the locked limits file       cases just past each limit and missing or garbled
+                                       limits files (``tests/cases/bench/limits/``)
+R2 of the core 20 % long (fault        ``tests/faults/r2_plus_20pct.patch``, caught by the
+r2_plus_20pct), against the hand       case above: 3.169 V at tt, 27 C, 267 mV above the
+reading of about +260 mV in the        clean 2.902 V (runs F1 and S7)
+design review
+MH's gate on VSS (fault bypass_open)   ``tests/faults/bypass_open.patch``, caught by the
+                                       case above: 1.4 mV at tt, 27 C (runs F1 and S7)
 ====================================== =====================================================
 
 5 Open items
 ------------
 
-The rows trip_rise, hysteresis, delay_rise, delay_fall and trip_rise_sigma
-stay in ``signoff/pending`` on the schematic with the figures above: five
-ramp points and one of the 40 Monte Carlo samples (sample 25) stop in
-ngspice (DR-19, run S4), and no point but three meets the delay limit.
-quiescent_current/schematic passes at all 81 points and has left the list.
-The faults r2_plus_20pct and bypass_open are not planted yet, because a
-fault must turn a passing row into a failing one and both rows still fail at
-five points on the clean design. The trip sigma of the RSS table reads
-21.6 mV against the 18 mV budget (section 1.2).
+On the schematic trip_rise, hysteresis, trip_rise_sigma and
+quiescent_current pass at every point and sample and have left
+``signoff/pending`` (run S7). The faults r2_plus_20pct and bypass_open
+are planted and caught by the ramp case at tt, 27 C (run S7). They stay
+listed, narrowed: on the spec rows themselves the faulted netlists stop in
+ngspice at 3 and at 8 of the 27 points, which the sign-off takes as an
+error and not as a catch, and the two rows' 27 runs each took 902 s of
+an 8-core sign-off run (run S6). These stay listed with the figures of
+section 3:
 
-Two attempts at the speed in this revision did not close it. They were not
-kept, and their netlists are not committed.
+- delay_rise and delay_fall: 25 of 27 points miss the 1000 ns limit on the
+  rising step and all 27 on the falling one. The speed budget binds on the
+  diode-node line of the rail steps.
+- The ngspice stop of DR-19 was met by a tighter tolerance on the quiescent
+  bench, not by a found cause, so it can come back on a changed netlist.
+- The trip sigma of the RSS table reads 21.6 mV against the 18 mV budget,
+  and the 40 samples 24.4 mV, 0.6 mV inside the 25 mV limit (section 1.2).
+- The order of the post-latch and pre-latch switching points (SR-10) is set
+  by the unit sizes, and the tool does not compute its margin.
+
+Three attempts at the delay rows beside the post-latch change of SR-10 did
+not close them. They were not kept, and their netlists are not committed.
 
 - More core current, paid for by the divider (run X3): the core at 0.75 uA
   at balance and the divider's target string at 4 Mohm. The front-end search
@@ -384,19 +447,77 @@ kept, and their netlists are not committed.
   before the edge, because the pre-latch can still fall back after the
   handover, the rising trips moved up by up to 5.3 mV at the slow corners at
   -40 C, and the PGOOD-low state then holds only on the 0.3/2 hold devices.
+- A stronger swing limiter (run L1): MEQ at 0.3/20 and 0.3/10 instead of
+  0.3/40 on a copy of this netlist. The smaller swing shortens the
+  diode-node line, but the limiter's share 2 g/gm comes off the load's gain,
+  and the gain-stage mirrors then weigh more in the trip sigma. It was run
+  at four points: the slowest of each edge in run S5 (ss_bcs_wcs at -40 and
+  125 C), tt, 27 C and the budget's worst, ss_wcs_wcs, 125 C. At 0.3/20
+  they read 966 to 1292 ns rising and 1111 to 1437 ns falling, against
+  1183 to 1411 and 1473 to 1785 ns in run S5, while the 40
+  samples read 29.5 mV over the 38 that ran, above the 25 mV limit, and two
+  samples stopped in ngspice. At 0.3/10 the
+  three of those points that ran read 883 to 1356 ns rising and 1002 to
+  1120 ns falling, the hysteresis at ss_bcs_wcs, -40 C rose to 201.1 mV,
+  above the 200 mV limit, the samples read 41.4 mV over the 38 that ran,
+  and tt, 27 C and two samples stopped in ngspice.
+
+So at the core current that the 10 uA limit leaves, the diode-node
+capacitance that the load's matching needs sets the speed: the load line
+falls only with a smaller load or a stronger limiter, and both raise the
+trip sigma, which sits 0.6 mV inside its limit. Closing the delay rows
+needs a change of the front end's structure (a load whose large-signal
+swing is limited without a linear conductance at balance, or a second gain
+stage ahead of the load), which is left for a later revision.
 
 6 Runs
 ------
 
 Every figure above names one of these runs, all on an 8-core machine with one
 thread a ngspice run. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
-previous revision and are kept for the figures of section 1, and runs N17,
+previous revision and are kept for the figures of section 1, runs N17,
 Q17, M17, S3, R3, N12, Q12, S2 and N6 to the netlists of the speed revision
-before the clamp kick cap.
+before the clamp kick cap, and runs N18, Q18, M18, P3, D2, S4, R4, C1, X3
+and PP1 to the netlist before the post-latch change.
 
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
+S7  ``make signoff`` on the final state of this revision (quiescent bench
+    at reltol 1e-5, faults caught by the ramp case at tt, 27 C), on 8 cores,
+    563 s, SIGNOFF OPEN: the ramp figures of run S5 again, all 81 quiescent
+    points at most 8.76 uA, the 40 samples 24.4 mV, and 6 of 6 faults
+    caught in 152 s.
+S6  ``make signoff`` on the netlist of this revision with the faults
+    r2_plus_20pct and bypass_open caught by their spec rows, on 8 cores,
+    1326 s, SIGNOFF FAIL: both faults failed as catches, because
+    trip_rise/schematic stopped in ngspice at 3 of 27 points with the R2
+    patch and hysteresis/schematic at 8 of 27 with the MH patch; the fault
+    check took 902 s.
+S5  ``make signoff`` (``signoff run signoff/uvlo.toml``) on the netlist of
+    this revision, on 8 cores, 535 s: all 27 ramp points and 40 Monte Carlo
+    samples ran, 80 of the 81 quiescent points ran and ff_wcs_bcs, -40 C,
+    3.63 V stopped, and the four faults then listed were caught.
+Q20 The quiescent bench with reltol 1e-5 on the same netlist at all 81
+    points through ``radtripsizer.blockbench`` from a scratch script, 4 runs
+    at once beside other work.
+M19 ``tests/cases/speed/near_miss.sp`` on the same netlist at all 27 points
+    through ``radtripsizer.blockbench`` from a scratch script, 8 runs at once.
+C2  Scratch runs on the same netlist through ``radtripsizer.blockbench``:
+    the quiescent deck at ff_wcs_bcs, -40 C, 3.63 V with one setting changed
+    at a time and with every node written out; the ramp and quiescent
+    benches with ``.options klu`` taken out (the sparse solver) at all 27
+    and 81 points and the 40 samples, and at the six ramp runs that stopped
+    on the netlist of run N18; the ramp bench with a maximum step of 10 ns
+    on its step pass at six points. Their decks are not committed.
+L1  The ramp bench at ss_bcs_wcs, -40 and 125 C, tt, 27 C and ss_wcs_wcs,
+    125 C and the 40 Monte Carlo samples on copies of this netlist with MEQ
+    at 0.3/20 and at 0.3/10, 8 runs at once; not committed.
+F1  The ramp bench at tt, 27 C on copies of this netlist with each of the
+    patches of r2_plus_20pct and bypass_open applied: trip_rise 3.169 V
+    with R2 of 73 units, hysteresis 1.4 mV with MH's gate on VSS. The same
+    R2 in the sizing record or in the netlist writer stops ``make block``
+    in the sizing step, whose bias bench finds no rising trip at -40 C.
 N18 The ramp bench on the netlist of this revision (clamp kick cap, steps of
     1 us and 0.1 us) at all 27 points through ``radtripsizer.blockbench``
     from a scratch script, 8 runs at once.
@@ -426,8 +547,10 @@ C1  Scratch runs of the ramp and quiescent decks with one setting changed
 X3  The tool on a copy of the sources with ``current_ua = 0.75`` and the
     divider target at 4 Mohm, and the ramp bench at eight points on its
     netlist; not committed.
-PP1 The ramp bench at all 27 points on a copy of this netlist with MN5 and
-    MN6 replaced as section 5 describes; not committed.
+PP1 The ramp bench at all 27 points on copies of this netlist with MN5 and
+    MN6 replaced as section 5 describes, with PMOS of 2/0.5, 2/2 and 1/2 um.
+    With 2/2 and 1/2 the post-latch never set against its hold, so no point
+    gave a trip. Not committed.
 N17 The ramp bench on the netlist of the hold bypass at all 27 points through
     ``radtripsizer.blockbench`` from a scratch script, 6 runs at once.
 Q17 The quiescent bench on the same netlist at all 81 points, the same way.

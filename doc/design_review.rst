@@ -42,7 +42,7 @@ finding of the same number.
        pre-latch offset are budgeted.
      - Schematic run with the pre-latch devices scaled by 0.8 and by 1.25,
        both trips within 3 mV of the nominal run, and the drift bench. Not
-       built yet (``radtripsizer:netlist:uvlo``, ``uvlo:spec:drift``).
+       built yet (``uvlo:spec:drift``).
    * - DR-13 (high)
      - After a dip from a high PGOOD at 3.3 V to 1.5 V for 5 us that returns
        into the hysteresis band, the core is too weak to reset the pre-latch,
@@ -52,8 +52,7 @@ finding of the same number.
        while VDD is below the point where the core can set them. A latch in
        the wrong state recovers anywhere below the falling trip.
      - Dip case of the power bench at ss and -40 C and at ff and 125 C, with
-       PGOOD low after the dip. Not built yet (``radtripsizer:netlist:uvlo``,
-       ``uvlo:spec:trip_rise``).
+       PGOOD low after the dip. Not built yet (``uvlo:spec:trip_rise``).
    * - DR-14 (medium)
      - A 20 us power-up crosses 1.0 to 2.5 V in 12 us, too fast for a node
        carrying about 1 nA to reach a wrong static state. A block that
@@ -81,9 +80,9 @@ finding of the same number.
        ``tests/test_speed.py`` ``test_tap_share_against_a_supply_step`` holds
        the share of a step that VIN takes at once against the block netlist
        within 15 %; the speed budget prints the uncompensated time beside it.
-       The steps read 986 to 3358 ns rising and 1192 to 1763 ns falling at
-       the 22 points that run (run N18 of The uvlo block netlist). Open (``uvlo:spec:delay_rise/schematic``,
-       ``uvlo:spec:delay_fall/schematic``).
+       The steps read 967 to 1411 ns rising and 1200 to 1785 ns falling at
+       all 27 points (run S5 of The uvlo block netlist). Open
+       (``uvlo:spec:delay_rise/schematic``, ``uvlo:spec:delay_fall/schematic``).
 
 3 First review
 ==============
@@ -91,12 +90,13 @@ finding of the same number.
 The first review read the plan before any design work. Its eleven findings are
 listed below by severity. The block netlist and its ramp and quiescent benches
 are built (The uvlo block netlist). The cases of DR-6 and DR-11 hold on the
-schematic, and the speed budget of DR-2 holds against the bench within a
-factor of 2; DR-1, DR-5 and DR-9 stay open on the points and faults named in
-their entries, and DR-8 and DR-10 need the block layout. Runs F2, Q2 and S1
-are those of the previous revision, runs N17 and Q17 those of the speed
-revision before the clamp kick cap and runs N18, Q18 and M18 those of this
-revision, all in The uvlo block netlist, section 6.
+schematic, the speed budget of DR-2 holds against the bench within a
+factor of 2, and DR-1, DR-5 and DR-9 are closed on the schematic. DR-8 and
+DR-10 need the block layout. Runs F2, Q2 and S1 are those of the previous
+revision, runs N17 and Q17 those of the speed revision before the clamp
+kick cap, runs N18, Q18 and M18 those before the post-latch change, and
+runs S5, M19 and F1 those of this revision, all in The uvlo block netlist,
+section 6.
 
 .. list-table::
    :header-rows: 1
@@ -118,12 +118,12 @@ revision, all in The uvlo block netlist, section 6.
        ``test_forced_high_releases_once_inside_the_window``), and the ramp
        bench's power-up at ss, wcs, wcs and -40 C trips once each way (run
        F2). PGOOD stays below VDD/2 from 1.0 to 2.6 V in the power-up of the
-       quiescent bench at the slow corners and tt, -40 C (run P3), and every
-       ramp point that runs trips once each way (run N18). Five ramp points
-       and 1 of the 40 Monte Carlo samples stop in ngspice (DR-19, run S4).
-       Open
-       (``uvlo:spec:trip_rise/schematic``,
-       ``uvlo:spec:trip_rise_sigma/schematic``).
+       quiescent bench at the slow corners and tt, -40 C (run P3), and all
+       27 ramp points and all 40 Monte Carlo samples trip once each way,
+       so that ``uvlo:spec:trip_rise/schematic`` and
+       ``uvlo:spec:trip_rise_sigma/schematic`` pass (run S5). Closed on the
+       schematic for the 20 us power-up. The slow power-ups belong to the
+       power bench of DR-13 and DR-14 (``uvlo:spec:trip_rise``).
    * - DR-2 (high)
      - A matched load that swings 0.6 V on about 18 nA needs several us.
      - Large matched devices sit on diode nodes, the tool budgets C dV/dI of
@@ -135,7 +135,8 @@ revision, all in The uvlo block netlist, section 6.
        (``tests/test_speed.py``, run N17), and at ss, wcs, wcs and -40 C it
        predicts 1578 ns against the bench's 1738 ns
        (``tests/test_benchchecks.py``
-       ``test_predicted_delay_within_a_factor_of_2``, run N18). The budget does not
+       ``test_predicted_delay_within_a_factor_of_2``, run N18), against
+       1699 ns on the netlist of this revision (run S5). The budget does not
        close: its worst step reads 1834 ns, largest line the diode nodes. Open
        (``uvlo:spec:delay_rise/schematic``, ``uvlo:spec:delay_fall/schematic``).
    * - DR-3 (high)
@@ -158,21 +159,22 @@ revision, all in The uvlo block netlist, section 6.
        every VBC is at most 0 (``tests/test_bias.py``
        ``test_every_vbc_at_most_zero``). The VCE line at 3.63 V is missed by
        0.015 V on ``uvlo_core`` (sizing study, run M2). On the block netlist
-       the ramp bench runs at ss, wcs, wcs, at ss, wcs, bcs and at ss, bcs,
-       wcs, 125 C, and stops in ngspice at ss, bcs, bcs, 125 C (run F2,
-       DR-19). Open (``uvlo:spec:trip_rise``).
+       the ramp bench runs at all four slow corners at 125 C and trips
+       inside its limits there (run S5). Open (``uvlo:spec:trip_rise``).
    * - DR-5 (medium)
      - A two-inverter buffer fed from PGOOD opens MH while PGOOD is high, and
        the output oscillates between the trips.
      - MH is driven through two inverters from PGOOD_B.
      - The ramp bench fails a run with more than one PGOOD crossing in a
        direction or a rising trip below the falling trip
-       (``tests/test_benchchecks.py``), and the 22 points that run trip once
-       each way with 143.8 to 153.3 mV of hysteresis (run F2). The
-       bypass_open fault is not planted, because the hysteresis row still
-       fails at five points on the clean design. Open
-       (``uvlo:spec:hysteresis/schematic``,
-       ``radtripsizer:fault:bypass_open``).
+       (``tests/test_benchchecks.py``), and all 27 points trip once each way
+       with 141.0 to 169.5 mV of hysteresis (run S5). The bypass_open fault
+       ties MH's gate to VSS in the netlist writer, and the hysteresis then
+       reads 1.4 mV at tt, 27 C, which
+       ``tests/test_benchchecks.py`` ``test_ramp_inside_the_specification_at_tt``
+       reports (runs F1 and S7). Closed on the schematic. The fault on the
+       spec row and in the layout stays open
+       (``radtripsizer:fault:bypass_open``).
    * - DR-6 (medium)
      - A cross-coupled pair wider than the diodes latches the core itself and
        adds hysteresis.
@@ -184,8 +186,8 @@ revision, all in The uvlo block netlist, section 6.
        at tt, 27 C, ss, wcs, wcs, -40 C and ff, bcs, bcs, 125 C, within
        0.5 mV at VIN (``tests/test_blockcases.py``
        ``test_core_load_has_no_hysteresis``), and the latching_load fault
-       (alpha 1.05) makes that case fail. The ramp and quiescent rows that
-       also cover it stay open on their stopped points (DR-19).
+       (alpha 1.05) makes that case fail. The ramp rows that also cover it
+       run at every point (run S5).
    * - DR-7 (medium)
      - The trip sigma budget was missed at K = 25 by the first probe.
      - The tool prints an RSS table whose HBT term is calibrated to a core
@@ -194,8 +196,10 @@ revision, all in The uvlo block netlist, section 6.
        fails when the total of the chosen design exceeds 18 mV. The
        calibration is held at K = 9, 25 and 49 by ``make calibrate``, and the
        calibrated term of every sized core is held against its own 40-sample
-       Monte Carlo in ``radtripsizer predict``. The trip_rise_sigma row needs
-       the block. Open (``uvlo:spec:trip_rise_sigma``).
+       Monte Carlo in ``radtripsizer predict``. On the block netlist the 40
+       samples read 24.4 mV against the 25 mV limit (run S5), and the RSS
+       total of the block reads 21.6 mV, above the 18 mV budget. Open on the
+       extracted block (``uvlo:spec:trip_rise_sigma``).
    * - DR-8 (medium)
      - No unit-tile array that meets the sigma budget fits the area stretch.
      - The tool prints an area budget, and the area stretch is expected to
@@ -218,7 +222,7 @@ revision, all in The uvlo block netlist, section 6.
        MR1, which feeds branch A backwards through MP5 while MSW1 is off, and
        0.51 uA for the clamp pull-up MD2. It reads 7.97 uA against the
        bench's 7.99 uA (-0.3 %, ``tests/test_benchchecks.py``
-       ``test_predicted_quiescent_current_against_the_bench``, run Q18; the
+       ``test_predicted_quiescent_current_against_the_bench``, run S5; the
        speed revision's budget read 6.30 uA without them, run Q17). Closed
        on the schematic.
    * - DR-10 (medium)
@@ -266,9 +270,8 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
      - The cmim across RA and RB and from VIN to VSS take VIN to its ratio at
        once, and the injection cap from HBN carries the hysteresis step in
        both directions (The uvlo block netlist, sections 1.1 and 1.2). The
-       slow passes show one edge each way at every point that runs (run N18).
-       Closed on the schematic for the points that run; the other points stay
-       with DR-19 (``uvlo:spec:delay_rise/schematic``).
+       slow passes show one edge each way at all 27 points (run S5). Closed
+       on the schematic.
    * - DR-17 (high)
      - The collector nodes follow VCAS on every supply step, with more
        junction capacitance on C1 than on C2, and the charge comes out of the
@@ -280,8 +283,8 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        for the held gates and the collector nodes at every point. The hold
        bypass MHS lets the held gates follow VCAS while the clamp is active,
        which removed the power-up release at ss_wcs_wcs and ss_bcs_wcs, 125 C
-       (runs N12 and N17). Closed on the points that run (run N18)
-       (``uvlo:spec:trip_rise/schematic``).
+       (runs N12 and N17). Closed on the schematic, where the ramp bench runs
+       at every point (run S5).
    * - DR-18 (high)
      - The quiescent bench read 9.47 uA at ss, bcs, bcs, 125 C and 3.63 V,
        3.2 uA above the budget.
@@ -292,10 +295,12 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        1.40 V (sizing study, budget line "VSG(MP1) steered, hot", 1.25 V in
        run M2) with an 8/14 load.
      - On the netlist of this revision the quiescent bench reads 7.99 uA at
-       that point, at most 8.76 uA over all 81 points (ff_wcs_bcs, 125 C,
-       3.3 V), and every point runs to its end (run Q18 of The uvlo block
-       netlist). The budget carries every branch and reads 7.97 uA there
-       (DR-9). Closed on the schematic, and open on the extracted block
+       that point and at most 8.76 uA over all 81 points (ff_wcs_bcs, 125 C,
+       3.3 V; runs S5 and Q20 of The uvlo block netlist). The budget carries every branch and reads 7.97 uA there
+       (DR-9). With the quiescent bench at reltol 1e-5 the point that
+       stopped runs and reads 5.59 uA (DR-19, run Q20), and
+       ``uvlo:spec:quiescent_current/schematic`` passes (run S7). Closed on
+       the schematic, and open on the extracted block
        (``uvlo:spec:quiescent_current``).
    * - DR-19 (medium)
      - ngspice stops with "timestep too small" in the VBIC instance of the
@@ -303,15 +308,22 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
      - Find the cause and mend the circuit or the deck without loosening the
        bench.
      - Every transient starts from the all-zero state at VDD = 0 (``uic``),
-       because the operating point at 0 V fails with the cmim in place. All
-       81 quiescent points run (run Q18). Five ramp points stop (run N18) and
-       1 of the 40 Monte Carlo samples (run S4), each on a slow pass as a
-       latch starts to regenerate after a slow approach, named in the VBIC
-       instance of the first Q1 unit or at a divider node. One change at a
-       time (method, maximum step, gmin, a 1 Tohm resistor at SA or at SB)
-       moves the stops to other points or removes them at the points tried,
-       so no floating node or single device was found (run C1). Open
-       (``radtripsizer:netlist:uvlo``).
+       because the operating point at 0 V fails with the cmim in place. On
+       the netlist before the post-latch change five ramp points and 1 of
+       the 40 Monte Carlo samples stopped, each as a latch started to
+       regenerate (runs N18 and S4), and one change at a time (method,
+       maximum step, gmin, a 1 Tohm resistor at SA or at SB) moved the stops
+       to other points (run C1). With the post-latch change of SR-10 all 27
+       ramp points and all 40 samples run, and at reltol 1e-4 1 of the 81
+       quiescent points stopped, at the power-up decision of ff_wcs_bcs,
+       -40 C, 3.63 V (run S5). Nine single changes of the deck's numerics
+       let that point run (a larger itl4 does not), and the sparse solver in
+       place of KLU runs it too but stops at ss_wcs_wcs, -40 C, 3.63 V
+       instead (run C2). No floating node or single device was found. The
+       quiescent bench now runs at reltol 1e-5, and all 81 points run with
+       the same figures (runs Q20 and S7). Closed on the schematic for the
+       sign-off set of points. The cause stays unknown, so a changed netlist
+       can stop again.
 
 5 Speed revision review
 =======================
@@ -322,9 +334,9 @@ hand-built netlist of it, the ramp bench at all 27 points and probe decks of
 its own (run RV1 of that document). The headroom at 2.60 V (ss, -40 C, VBC of
 Q1 and Q2 at -42 to -67 mV) and the single edge of the slow passes held.
 The findings below are listed with their state on the netlist of this
-revision. SR-8 was found while working on SR-1, SR-9 in the quiescent
-runs of the revised netlist, and SR-10 in the convergence runs of the clamp
-kick cap revision (run C1 of The uvlo block netlist).
+revision (runs S5 and M19 of The uvlo block netlist). SR-8 was found while
+working on SR-1, SR-9 in the quiescent runs of the revised netlist, and
+SR-10 in the convergence runs of the clamp kick cap revision (run C1).
 
 .. list-table::
    :header-rows: 1
@@ -343,8 +355,7 @@ kick cap revision (run C1 of The uvlo block netlist).
        emitters, strings, kick cap) instead of an upper bound.
      - ``tests/test_speed.py`` ``test_steps_short_of_a_trip_leave_pgood`` at
        tt, 27 C and ss_wcs_wcs, -40 C; the deck leaves PGOOD where it is at
-       the 22 points where it runs to its end (run M18). Closed on those
-       points.
+       all 27 points (run M19). Closed on the schematic.
    * - SR-2 (high)
      - A dip from 3.3 V to 1.5 V for 5 us that returns into the hysteresis
        band releases PGOOD 0.4 to 2.2 us after the return at 14 points, and
@@ -369,7 +380,7 @@ kick cap revision (run C1 of The uvlo block netlist).
        of the detector alone is high. The clamp kick cap CD (smallest cmim,
        VDD to DET) carries DET up. CLR is now above VDD/2 from 0.87 V at
        those points and PGOOD below VDD/2 from 1.0 to 2.6 V (run P3), and
-       the three points run and trip once each way (run N18). Closed on the
+       the three points run and trip once each way (run S5). Closed on the
        schematic for the 20 us power-up. The slowest and fastest power-ups
        belong to the crossings study (``radtripsizer:study:crossings``).
    * - SR-4 (medium)
@@ -379,21 +390,24 @@ kick cap revision (run C1 of The uvlo block netlist).
        swing, which is the longer line.
      - delay_rise at ss_bcs_wcs, 27 C read 1409 ns on the netlist of the
        hold bypass (run N17), after the kick that made the first netlists
-       fast was balanced (SR-8), and the point stops in ngspice on the
-       netlist of this revision (run N18). Open with the delay rows.
+       fast was balanced (SR-8), and 1315 ns on the netlist of this revision
+       (run S5). Open with the delay rows.
    * - SR-5 (medium)
      - The ramp bench stops at 6 of 27 points with "timestep too small",
        named at VCAS or in the VBIC instance, always at a PGOOD edge.
      - Bisect the capacitor network at VCAS before sign-off.
-     - Five ramp points stop on the netlist of this revision (run N18), on
-       the slow passes, not at a PGOOD edge of a step. Open with DR-19.
+     - Five ramp points stopped on the netlist before the post-latch change,
+       on the slow passes, not at a PGOOD edge of a step (run N18). On the
+       netlist of this revision every ramp point runs (run S5), and every
+       quiescent point with the bench at reltol 1e-5 (run Q20). Closed with
+       DR-19 on the schematic.
    * - SR-6 (medium)
      - At ss_wcs_bcs and ss_bcs_bcs, 125 C the rail rise gives three PGOOD
        crossings within 10 ns, with HB pushed 0.47 V above VDD when HBN
        switches.
      - Strengthen the post-latch hold, or decouple HB from HBN.
      - Both points run with a single edge on the netlist of this revision
-       (ss_bcs_bcs, 125 C reads 1152 ns; run N18), where the injection cap is
+       (ss_bcs_bcs, 125 C reads 1149 ns; run S5), where the injection cap is
        sized without the overshoot. Closed on the schematic.
    * - SR-7 (low)
      - Settled at 3.63 V, the off devices QL carry 1.58 to 1.73 V of VCE,
@@ -413,9 +427,9 @@ kick cap revision (run C1 of The uvlo block netlist).
      - The kick cap CK (0.64 pF, VIN to C1) balances the coupling, and the
        collector-node match is placed after it.
      - ``tests/test_capacitance.py`` ``test_kick_against_the_unit_run`` and
-       ``test_steps_short_of_a_trip_leave_pgood``; delays at the points that
-       run are 986 to 3358 ns (run N18). Closed as a fault; the speed it
-       hid is open with the delay rows.
+       ``test_steps_short_of_a_trip_leave_pgood``; the delays read 967 to
+       1785 ns (run S5). Closed as a fault; the speed it hid is open with the
+       delay rows.
    * - SR-9 (high)
      - After a power-up the pre-latch can settle between its states (PL
        1.76 V, PLB 1.23 V) once the post-latch has flipped and the handover
@@ -432,10 +446,10 @@ kick cap revision (run C1 of The uvlo block netlist).
        constants, held the latches at their balance point. The same run with
        a maximum step of 0.1 us or 20 ns settles with PGOOD high and reads
        4.54 uA (run C1). The quiescent bench now steps at most 0.1 us and the
-       ramp bench 1 us on its passes and 0.1 us on its steps. All 81
-       quiescent points settle (run Q18) and ss_wcs_bcs, 27 C trips once
-       each way (run N18). Closed as a bench fault. The handover it points at
-       is SR-10.
+       ramp bench 1 us on its passes and 0.1 us on its steps. Every
+       quiescent point that runs settles with one output high (runs Q18 and
+       S5), and ss_wcs_bcs, 27 C trips once each way at 2.948 V (run S5).
+       Closed as a bench fault. The handover it points at is SR-10.
    * - SR-10 (high)
      - On the near rising step at ff_bcs_wcs, -40 C the pre-latch rises to
        PL = 1.21 V, the post-latch starts (PGOOD_B at 1.12 V), the handover
@@ -452,6 +466,13 @@ kick cap revision (run C1 of The uvlo block netlist).
        ngspice stops at 26 of 27 points, but left a 1 ns PGOOD pulse at
        ff_bcs_wcs, -40 C, moved the rising trip up by up to 5.3 mV at the
        slow corners at -40 C and held PGOOD low only on the hold devices
-       (run PP1), so it was not kept.
-     - The ramp bench at every point. Open with the delay rows
-       (``uvlo:spec:delay_rise/schematic``).
+       (run PP1), so it was not kept. The post-latch inputs MN5 and MN6 are
+       now 1/1 NMOS instead of 2/0.5, so they switch at a higher PL than the
+       pre-latch itself and the handover follows a regenerated pre-latch.
+     - On the netlist of this revision the ramp bench runs at all 27 points
+       with one edge each way, ff_bcs_wcs, -40 C reads 1315 ns where it read
+       3358 ns, and the worst rising step is 1411 ns (ss_bcs_wcs, -40 C; run
+       S5). Closed on the schematic. The order of the two switching points
+       is set by the unit sizes alone: the tool does not compute the margin
+       between them, and the ramp bench is the only check
+       (``radtripsizer:review:table``).

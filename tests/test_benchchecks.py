@@ -422,3 +422,77 @@ def test_predicted_quiescent_current_against_the_bench(record, tmp_path):
     figures = blockbench.run("quiescent", tmp_path, NETLIST, point["corner"], point["temp_c"],
                              point["vdd_v"])
     benchchecks.check_ratio(predicted, figures["supply_current"])
+
+
+# ------------------------------------------------------------------------------
+# Figures against the specification's limits
+# ------------------------------------------------------------------------------
+
+LIMITS      = ROOT / "signoff" / "uvlo.limits.toml"
+LIMIT_CASES = CASES / "limits"
+RAMP_ROWS   = ("trip_rise", "hysteresis")
+
+
+def test_spec_limits_of_the_locked_file():
+    assert benchchecks.spec_limits(LIMITS, RAMP_ROWS) == {"trip_rise": (2.80, 3.00),
+                                                          "hysteresis": (100.0, 200.0)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nothing.toml",       "cannot be read"),
+    ("garbled.toml",       "cannot be read"),
+    ("no_row.toml",        "0 spec rows named 'hysteresis'"),
+    ("twice.toml",         "2 spec rows named 'hysteresis'"),
+    ("min_above_max.toml", "min 200 above max 100"),
+    ("open_both.toml",     "neither a min nor a max"),
+    ("text_value.toml",    "not a finite number"),
+])
+def test_missing_or_garbled_limits_fail(case, message):
+    with pytest.raises(benchchecks.CheckError, match=message):
+        benchchecks.spec_limits(LIMIT_CASES / case, RAMP_ROWS)
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("trip_rise", 2.7999, False), ("trip_rise", 2.8001, True),
+    ("trip_rise", 2.9999, True), ("trip_rise", 3.0001, False),
+    ("hysteresis", 99.9, False), ("hysteresis", 100.1, True),
+    ("hysteresis", 199.9, True), ("hysteresis", 200.1, False),
+])
+def test_limit_check_just_past_each_limit(name, value, passes):
+    figures = {"trip_rise": 2.90, "hysteresis": 150.0, name: value}
+    limits = {"trip_rise": (2.80, 3.00), "hysteresis": (100.0, 200.0)}
+    if passes:
+        assert benchchecks.check_limits(figures, limits)[name] == value
+    else:
+        with pytest.raises(benchchecks.CheckError, match=f"{name} lies outside"):
+            benchchecks.check_limits(figures, limits)
+
+
+def test_limit_check_names_every_figure_outside():
+    limits = {"trip_rise": (2.80, 3.00), "hysteresis": (100.0, 200.0)}
+    with pytest.raises(benchchecks.CheckError) as error:
+        benchchecks.check_limits({"trip_rise": 2.7566, "hysteresis": 1.4}, limits)
+    assert "trip_rise lies outside" in str(error.value)
+    assert "hysteresis lies outside" in str(error.value)
+
+
+def test_limit_check_with_an_open_side():
+    assert benchchecks.check_limits({"delay_rise": 5.0}, {"delay_rise": (None, 1000.0)})
+    with pytest.raises(benchchecks.CheckError, match="delay_rise lies outside"):
+        benchchecks.check_limits({"delay_rise": 1000.5}, {"delay_rise": (None, 1000.0)})
+
+
+@pytest.mark.parametrize("figures", [{"trip_rise": 2.9}, {"trip_rise": 2.9, "hysteresis": "150"},
+                                     {"trip_rise": math.nan, "hysteresis": 150.0}])
+def test_limit_check_of_missing_or_garbled_figures_fails(figures):
+    with pytest.raises(benchchecks.CheckError):
+        benchchecks.check_limits(figures, {"trip_rise": (2.80, 3.00),
+                                           "hysteresis": (100.0, 200.0)})
+
+
+def test_ramp_inside_the_specification_at_tt(tmp_path):
+    """Trips and hysteresis of the block netlist at tt, 27 C against the
+    specification's limits; the faults r2_plus_20pct and bypass_open must
+    fail here."""
+    figures = blockbench.run("ramp", tmp_path, NETLIST, "tt", 27.0, 3.3)
+    benchchecks.check_limits(figures, benchchecks.spec_limits(LIMITS, RAMP_ROWS))

@@ -80,12 +80,15 @@ SKEW_SIGMAS   = 4.0
 SKEW_RATIOS   = (2, 3, 4, 5, 6, 8)
 SKEW_CURRENT  = 1e-9        # latch devices at power-up, weak inversion
 
-# latch and switch units: (type, W, L) in um
+# latch and switch units: (type, W, L) in um. The post-latch input must
+# switch at a higher PL than the pre-latch itself, so that the handover
+# follows a regenerated pre-latch; at 2/0.5 it answered first, and the
+# pre-latch fell back when the handover took its drive away (SR-10)
 UNITS = {
     "pre_input":  ("pmos", 1.0, 0.5),
     "pre_hold_n": ("nmos", 0.3, 2.0),
     "pre_hold_p": ("pmos", 0.3, 1.0),
-    "post_input": ("nmos", 2.0, 0.5),
+    "post_input": ("nmos", 1.0, 1.0),
     "post_n":     ("nmos", 0.3, 2.0),
     "post_p":     ("pmos", 0.5, 1.0),
     "switch":     ("pmos", 1.0, 0.5),
