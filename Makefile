@@ -31,8 +31,8 @@ RECORDS := $(CELLS:%=$(BUILD)/cells/%.sizing.json)
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING  := $(wildcard src/radtripsizer/decks/*.sp src/radtripsizer/data/*.json) \
            $(foreach module,spec record kit ngspice vbe equations sizing netlist layout \
-                     bias frontend currents mismatch budgets block capacitance speed \
-                     cli, src/radtripsizer/$(module).py)
+                     bias frontend handover currents mismatch budgets block capacitance speed \
+                     branches cli, src/radtripsizer/$(module).py)
 
 # one job a cell: size, netlist, layout and predictions
 ALL := $(CELLS:%=all-%)

@@ -185,7 +185,14 @@ MN6                       switched at a lower PL than the pre-latch's own switch
                           it had regenerated (SR-10). The longer input follows a
                           regenerated pre-latch. The worst rising step went from
                           3358 ns (run N18) to 1411 ns (run S5), and every ramp point
-                          and Monte Carlo sample runs to its end.
+                          and Monte Carlo sample runs to its end. The tool holds the
+                          order (module ``handover``): at every MOS corner and
+                          temperature a DC sweep of the pre-latch node that moves
+                          first reads the post-latch input's switching point at least
+                          208 mV above the pre-latch's own, on the falling edge at
+                          ff and -40 C, against 49 mV of four sigma of VT mismatch
+                          (sizing record of this revision). At 2/0.5 the rising edge
+                          read 260 to 420 mV below it (run H1).
 ========================= ============================================================
 
 Every cmim of the block shares one corner, and the benches run them at
@@ -253,8 +260,9 @@ The slow pass first moved at 10 V/ms between the windows. At five points both
 latches then flipped within one 2 ns step, with no input that drives them,
 after a 1.6 us step during the fast fall, and the same point with another stop
 time did not flip (run P2). At 2 V/ms none of those points flips (run F2).
-The single-thread time of one ramp run on the netlist of this revision is
-given with run R4 in section 6.
+One ramp run on the netlist of this revision takes 28.3 s on one thread at
+tt, 27 C (run R5), against the 20 s that the architecture budgets for the
+extracted block.
 
 3 Results on the schematic
 --------------------------
@@ -403,6 +411,10 @@ reading of about +260 mV in the        clean 2.902 V (runs F1 and S7)
 design review
 MH's gate on VSS (fault bypass_open)   ``tests/faults/bypass_open.patch``, caught by the
                                        case above: 1.4 mV at tt, 27 C (runs F1 and S7)
+Post-latch input switching after the   ``tests/test_handover.py``: margin just past its
+pre-latch (SR-10), against a           limit, least margin in either order, garbled
+hand-written deck of the rising half   tables and figures, the sigma by hand, and MN5
+at tt, 27 C within 1 mV                and MN6 at 2/0.5, which must fail
 ====================================== =====================================================
 
 5 Open items
@@ -425,8 +437,6 @@ section 3:
   bench, not by a found cause, so it can come back on a changed netlist.
 - The trip sigma of the RSS table reads 21.6 mV against the 18 mV budget,
   and the 40 samples 24.4 mV, 0.6 mV inside the 25 mV limit (section 1.2).
-- The order of the post-latch and pre-latch switching points (SR-10) is set
-  by the unit sizes, and the tool does not compute its margin.
 
 Three attempts at the delay rows beside the post-latch change of SR-10 did
 not close them. They were not kept, and their netlists are not committed.
@@ -498,6 +508,13 @@ S5  ``make signoff`` (``signoff run signoff/uvlo.toml``) on the netlist of
     this revision, on 8 cores, 535 s: all 27 ramp points and 40 Monte Carlo
     samples ran, 80 of the 81 quiescent points ran and ff_wcs_bcs, -40 C,
     3.63 V stopped, and the four faults then listed were caught.
+R5  ``radtripsizer.blockbench.run("ramp", ...)`` at tt, 27 C, 3.3 V on one
+    pinned core (core 7), while a CI run held cores 0 and 1: 28.3 s,
+    trip_rise 2.902 V, delay_rise 1183 ns, delay_fall 1473 ns.
+H1  A scratch deck of the rising halves of the handover (MN4 with MP10, MN5
+    with MP11 and MN7) swept at all 9 corners and 3 temperatures at 2.9 V,
+    with MN5 at 2/0.5 and at 1/1; the committed hand-written deck
+    ``tests/cases/handover/rise_tt.sp`` is its tt, 27 C case.
 Q20 The quiescent bench with reltol 1e-5 on the same netlist at all 81
     points through ``radtripsizer.blockbench`` from a scratch script, 4 runs
     at once beside other work.

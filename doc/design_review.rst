@@ -231,9 +231,12 @@ section 6.
        wall time of the sign-off run.
      - The ramp time of each array option is measured by ``make arrays``,
        and ``make signoff`` prints its wall time. One schematic ramp run
-       takes 14 to 33 s on one thread, and up to 60 s at ff_wcs_wcs and
-       ff_bcs_wcs, 125 C (run F2). The timed extracted ramp needs the block
-       layout. Open (``radtripsizer:layout:uvlo``).
+       took 14 to 33 s on one thread in the previous revision, and up to
+       60 s at ff_wcs_wcs and ff_bcs_wcs, 125 C (run F2), and takes 28.3 s at
+       tt, 27 C on the netlist of this revision (run R5 of The uvlo block
+       netlist), above the 20 s budget before extraction. The timed
+       extracted ramp needs the block layout. Open
+       (``radtripsizer:layout:uvlo``).
    * - DR-11 (medium)
      - A fast ramp reads each trip late, by 19 to 32 mV at the cold corner.
      - The ramp is slow near each trip, and the delay steps start from the
@@ -472,7 +475,9 @@ SR-10 in the convergence runs of the clamp kick cap revision (run C1).
      - On the netlist of this revision the ramp bench runs at all 27 points
        with one edge each way, ff_bcs_wcs, -40 C reads 1315 ns where it read
        3358 ns, and the worst rising step is 1411 ns (ss_bcs_wcs, -40 C; run
-       S5). Closed on the schematic. The order of the two switching points
-       is set by the unit sizes alone: the tool does not compute the margin
-       between them, and the ramp bench is the only check
-       (``radtripsizer:review:table``).
+       S5). The tool now holds the order at every MOS corner and temperature
+       (module ``handover``, budget line "post-latch over pre-latch": at
+       least 208 mV against 49 mV of four sigma), and MN5 and MN6 at 2/0.5
+       fail it (``tests/test_handover.py``
+       ``test_the_former_post_latch_input_fails``). Closed on the
+       schematic.

@@ -5,7 +5,8 @@ import json
 from importlib import resources
 from pathlib import Path
 
-from radtripsizer import bias, branches, capacitance, currents, frontend, mismatch, netlist, speed
+from radtripsizer import (bias, branches, capacitance, currents, frontend, handover, mismatch,
+                          netlist, speed)
 from radtripsizer import block as blocklib
 from radtripsizer.record import rounded
 
@@ -98,6 +99,10 @@ def size(record, spec, runs_dir, calibration=None):
     # front end on the chosen string
     front = frontend.size(record, runs_dir, divider_ohm=divider["total_ohm"],
                           trip_rise_v=trip_v, hysteresis_v=hysteresis_mv * 1e-3)
+    try:
+        front["handover"] = handover.size(front, runs_dir / "handover")
+    except handover.HandoverError as error:
+        raise BudgetError(str(error)) from None
     block = {"divider": divider, "cascode": operating["cascode"], "mh": operating["switch"],
              "frontend": front, "block": blocklib.size(divider)}
     block["block"]["compensation"] = compensation(record, divider, runs_dir)
@@ -235,6 +240,7 @@ def lines(record, block):
                  + settled["clamp_a"])
     sigma = block["mismatch"]["total_mv"]
     slowest = block["speed"]["worst"]
+    least, limit_mv = front["handover"]["least"], front["handover"]["limit_v"] * 1e3
     return [
         _line("trip sigma at VDD", sigma, "mV", TRIP_SIGMA_MV, sigma <= TRIP_SIGMA_MV,
               "RSS of the mismatch table, HBT term calibrated to the core Monte Carlo"),
@@ -272,6 +278,10 @@ def lines(record, block):
               f"(M + 1) I/(1 + alpha), M = {front['m']}, alpha {front['alpha']}"),
         _line("pre-latch offset", front["pre_latch"]["sigma_mv"], "mV", None, None,
               "sigma at VDD through the first-stage gain, in the RSS"),
+        _line("post-latch over pre-latch", least["margin_v"] * 1e3, "mV", limit_mv,
+              least["margin_v"] * 1e3 >= limit_mv,
+              f"least switching-point margin, {least['edge']} edge at {least['mos']}, "
+              f"{least['temp_c']:g} C; {handover.MARGIN_SIGMAS:g} sigma (SR-10)"),
         _line("drift", drift_total, "mV", DRIFT_MV, drift_total <= DRIFT_MV,
               ", ".join(f"{name[:-3]} {value:.2f}" for name, value in drift.items())),
         _line("MH on-resistance over RC", block["mh"]["ratio_worst"], "1", SWITCH_RATIO,

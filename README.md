@@ -38,7 +38,9 @@ Each sizing record also holds the block around the core: the divider (RA, RB,
 RC, RH) with its cmim compensation, the held cascode gates, MH, the clamp with
 its kick cap, the latch load with its swing limiter, gain stage and latches,
 the operating points at every corner and temperature, the settled currents of
-the gain branches, resets and clamp pull-up at the budget point, the RSS trip-
+the gain branches, resets and clamp pull-up at the budget point, the
+switching points of the pre-latch and the post-latch input at every MOS
+corner and temperature (the post-latch must switch last), the RSS trip-
 sigma table, the delay budget of every moving node at all 27 corner and
 temperature points and every line of the budget table, which `radtripsizer
 size` prints.
