@@ -493,7 +493,11 @@ and PP1 to the netlist before the post-latch change.
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
-S7  ``make signoff`` on the final state of this revision (quiescent bench
+S8  ``make signoff`` after the handover check was added to the tool (the
+    netlist and the benches did not change), on 6 pinned cores beside a CI
+    run, 735 s, SIGNOFF OPEN with the figures of run S7 and 6 of 6 faults
+    caught.
+S7  ``make signoff`` on the netlist and benches of this revision (quiescent bench
     at reltol 1e-5, faults caught by the ramp case at tt, 27 C), on 8 cores,
     563 s, SIGNOFF OPEN: the ramp figures of run S5 again, all 81 quiescent
     points at most 8.76 uA, the 40 samples 24.4 mV, and 6 of 6 faults
