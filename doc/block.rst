@@ -83,7 +83,7 @@ concrete cases through it as written, with a hand-built netlist of it (run
 RV1). The findings are recorded in the uvlo design review cases, section 5,
 and section 1.2 gives the changes they led to.
 
-The table lists the changes of the speed revision as reviewed.
+The table lists the changes of the speed revision as the reviewer received them.
 
 ========================= ============================================================
 Change                    Design
@@ -403,8 +403,9 @@ Core and load without hysteresis of    ``test_core_load_has_no_hysteresis`` and 
 their own (DR-6)                       ``test_core_load_planted_latching_load_fails``
 Trips and hysteresis at tt, 27 C      ``tests/test_benchchecks.py``
 against the specification's limits,    ``test_ramp_inside_the_specification_at_tt``, with
-read from the locked limits file       cases just past each limit and missing or garbled
-                                       limits files (``tests/cases/bench/limits/``)
+read from the locked limits file by    cases just past each limit and missing or garbled
+``blockcases.limits``                  figures (the limits reader's own cases are in
+                                       ``tests/test_blockcases.py``)
 R2 of the core 20 % long (fault        ``tests/faults/r2_plus_20pct.patch``, caught by the
 r2_plus_20pct), against the hand       case above: 3.169 V at tt, 27 C, 267 mV above the
 reading of about +260 mV in the        clean 2.902 V (runs F1 and S7)

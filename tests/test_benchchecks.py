@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from radtripsizer import benchchecks, blockbench, frontend, kit
+from radtripsizer import benchchecks, blockbench, blockcases, frontend, kit
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "bench"
@@ -428,28 +428,12 @@ def test_predicted_quiescent_current_against_the_bench(record, tmp_path):
 # Figures against the specification's limits
 # ------------------------------------------------------------------------------
 
-LIMITS      = ROOT / "signoff" / "uvlo.limits.toml"
-LIMIT_CASES = CASES / "limits"
-RAMP_ROWS   = ("trip_rise", "hysteresis")
+RAMP_ROWS = ("trip_rise", "hysteresis")
 
 
-def test_spec_limits_of_the_locked_file():
-    assert benchchecks.spec_limits(LIMITS, RAMP_ROWS) == {"trip_rise": (2.80, 3.00),
-                                                          "hysteresis": (100.0, 200.0)}
-
-
-@pytest.mark.parametrize("case, message", [
-    ("nothing.toml",       "cannot be read"),
-    ("garbled.toml",       "cannot be read"),
-    ("no_row.toml",        "0 spec rows named 'hysteresis'"),
-    ("twice.toml",         "2 spec rows named 'hysteresis'"),
-    ("min_above_max.toml", "min 200 above max 100"),
-    ("open_both.toml",     "neither a min nor a max"),
-    ("text_value.toml",    "not a finite number"),
-])
-def test_missing_or_garbled_limits_fail(case, message):
-    with pytest.raises(benchchecks.CheckError, match=message):
-        benchchecks.spec_limits(LIMIT_CASES / case, RAMP_ROWS)
+def test_ramp_rows_of_the_locked_file():
+    assert {name: blockcases.limits(name) for name in RAMP_ROWS} == {
+        "trip_rise": (2.80, 3.00), "hysteresis": (100.0, 200.0)}
 
 
 @pytest.mark.parametrize("name, value, passes", [
@@ -495,4 +479,4 @@ def test_ramp_inside_the_specification_at_tt(tmp_path):
     specification's limits; the faults r2_plus_20pct and bypass_open must
     fail here."""
     figures = blockbench.run("ramp", tmp_path, NETLIST, "tt", 27.0, 3.3)
-    benchchecks.check_limits(figures, benchchecks.spec_limits(LIMITS, RAMP_ROWS))
+    benchchecks.check_limits(figures, {name: blockcases.limits(name) for name in RAMP_ROWS})

@@ -77,6 +77,18 @@ def test_margin_sigma_by_hand(front):
     assert handover.margin_sigma(found) == pytest.approx(hand, rel=1e-9)
 
 
+@pytest.mark.parametrize("sigmas", [{"rise": 0.012, "fall": 0.010}, {"rise": 0.010, "fall": 0.012}])
+def test_limit_takes_the_larger_edge_sigma_in_either_order(sigmas):
+    assert handover.limit(sigmas) == pytest.approx(handover.MARGIN_SIGMAS * 0.012)
+
+
+@pytest.mark.parametrize("sigmas", [{}, None, {"rise": math.nan}, {"rise": -0.01},
+                                    {"rise": "0.01"}])
+def test_limit_of_missing_or_garbled_sigmas_fails(sigmas):
+    with pytest.raises(handover.HandoverError):
+        handover.limit(sigmas)
+
+
 # ------------------------------------------------------------------------------
 # Rows and the check
 # ------------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # benchchecks.py    Bench figures against a second run or a prediction
 # ------------------------------------------------------------------------------
 import math
-import tomllib
 from pathlib import Path
 
 from radtripsizer import blockbench, ngspice
@@ -339,31 +338,6 @@ def check_ratio(predicted, measured, tolerance=RATIO_TOLERANCE):
 # ------------------------------------------------------------------------------
 # Figures against the specification's limits
 # ------------------------------------------------------------------------------
-
-def spec_limits(path, names):
-    """(min, max) of each named [[spec]] row of a limits file; None on an open side."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CheckError(f"limits file {path} cannot be read: {error}") from None
-    rows = table.get("spec", [])
-    if not isinstance(rows, list):
-        raise CheckError(f"limits file {path} has no [[spec]] rows")
-    limits = {}
-    for name in names:
-        found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
-        if len(found) != 1:
-            raise CheckError(f"limits file {path} holds {len(found)} spec rows named '{name}'")
-        low, high = (None if found[0].get(side) is None else _number(f"{name} {side}",
-                                                                      found[0][side])
-                     for side in ("min", "max"))
-        if low is None and high is None:
-            raise CheckError(f"spec row '{name}' has neither a min nor a max")
-        if low is not None and high is not None and low > high:
-            raise CheckError(f"spec row '{name}' has min {low:g} above max {high:g}")
-        limits[name] = (low, high)
-    return limits
-
 
 def check_limits(figures, limits):
     """Each figure inside its (min, max); one error names every figure outside."""

@@ -84,6 +84,15 @@ def margin_sigma(found):
     return frontend.rss(terms)
 
 
+def limit(sigmas):
+    """Margin both edges must keep: MARGIN_SIGMAS times the larger edge sigma."""
+    values = list(sigmas.values()) if isinstance(sigmas, dict) else []
+    if not values or not all(isinstance(v, float) and math.isfinite(v) and v > 0
+                             for v in values):
+        raise HandoverError(f"no finite positive sigma of the edges ({sigmas!r})")
+    return MARGIN_SIGMAS * max(values)
+
+
 def deck(found, mos, temp_c, vdd):
     """Deck of one edge at one MOS corner, temperature and supply."""
     lines = []
@@ -144,7 +153,6 @@ def size(front, runs_dir):
                 except ngspice.SimulationError as error:
                     raise HandoverError(str(error)) from None
                 rows.append(row(edge, mos, temp_c, vdd, values))
-    sigma = max(sigmas.values())
-    limit = MARGIN_SIGMAS * sigma
-    least = check(rows, limit)
-    return {"rows": rows, "sigma_v": sigma, "limit_v": limit, "least": least}
+    margin = limit(sigmas)
+    least = check(rows, margin)
+    return {"rows": rows, "sigma_v": margin / MARGIN_SIGMAS, "limit_v": margin, "least": least}

@@ -1,10 +1,0 @@
-# a limit written as text
-[[spec]]
-name = "trip_rise"
-min  = "2.80"
-max  = 3.00
-
-[[spec]]
-name = "hysteresis"
-min  = 100
-max  = 200
