@@ -32,7 +32,7 @@ GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING  := $(wildcard src/radtripsizer/decks/*.sp src/radtripsizer/data/*.json) \
            $(foreach module,spec record kit ngspice vbe equations sizing netlist layout \
                      bias frontend handover currents mismatch budgets block capacitance speed \
-                     branches cli, src/radtripsizer/$(module).py)
+                     branches gradient cli, src/radtripsizer/$(module).py)
 
 # one job a cell: size, netlist, layout and predictions
 ALL := $(CELLS:%=all-%)
@@ -72,7 +72,7 @@ cells: records
 gds: records
 	$(foreach cell,$(CELLS),$(TOOL) layout $(SPEC_$(cell)) --build $(BUILD) &&) true
 
-# centroid and guard-ring proofs on every built array
+# centroid, guard-ring and resistor-pair proofs on every built core
 geometry: | $(GDS)
 	PYTHONPATH=src $(PY) -m radtripsizer.geometry $(GDS)
 

@@ -156,6 +156,91 @@ lower string resistance whatever the array, and the capacitor that removes
 the term grows with the base capacitance by some 0.5 pF between the first two
 rows.
 
+2.1 R1 and R2 rows
+------------------
+
+R1 and R2 are drawn in rows of one rhigh unit with a dummy at each end, and
+every row holds both strings. The rows are placed so that a half turn about
+the centre of the resistor block maps the pattern onto itself. Rows that the
+turn exchanges are mirror images, and the middle row reads the same from
+either end, so the R1 and R2 centroids coincide exactly in x and in y. Fill
+dummies, where the string counts do not fill the rows, are placed in pairs at
+the row ends. A unit without a partner must sit at the centre, so at most one
+string may have an odd count. The layout generator refuses two odd strings,
+and the string choice of the sizing step passes over them. The table below
+gives the rows of the three cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - R1, R2
+     - Rows
+     - Units a row
+     - R1 a row
+   * - ``uvlo_core``
+     - 14, 61
+     - 3
+     - 25, no fill
+     - 5, 4, 5
+   * - ``uvlo_core_k9``
+     - 18, 71
+     - 5
+     - 19, 6 fill
+     - 4, 3, 4, 3, 4
+   * - ``uvlo_core_n4``
+     - 8, 41
+     - 3
+     - 17, 2 fill
+     - 3, 2, 3
+
+The earlier generator spread R1 evenly through two rows of 38 and 37 units of
+``uvlo_core``, which left the R2 centroid 0.119 um from the R1 centroid in x
+and 0.129 um in y (``tests/cases/gradient/uvlo_core_interleaved.txt``). The
+resistor-pair proof of the geometry module traces both strings on the drawn
+GDS and holds their centroids within 0.1 um. The earlier rows would fail it.
+
+A linear gradient g of sheet resistance changes R1 and R2 by their mean
+relative changes e1 and e2, taken about the centroid of all R1 and R2 units.
+R2 against R1 moves the PTAT part of VINREF, and R1 alone moves VBE1 through
+the bias current, so to first order
+
+    dVTRIP = A (G DVBE (e2 - e1) - m kT/q e1)
+
+with A = 2.833, G DVBE = 8.714 x 55.03 mV = 479.5 mV and m kT/q = 1.0231 x
+25.87 mV = 26.46 mV from the record. For g = 1 % per 100 um along x the
+earlier rows give e1 = 9.71e-6 and e2 = -2.23e-6, so dVTRIP = 2.833 x
+(479.5 mV x -11.94e-6 - 26.46 mV x 9.71e-6) = -16.96 uV. Along y they give
+e1 = -10.46e-6, e2 = 2.40e-6 and +18.25 uV. The common-centroid rows give
+e1 = e2 = 0 along both axes, so the first-order shift is zero, and the
+record's budget table prints it as the R1/R2 gradient line (module
+``gradient``). The table below holds the hand figures against run G1, which
+lengthens each rhigh unit of the generated core netlist by its change and
+finds both balance points in one ngspice sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows, gradient axis
+     - Hand (uV at VDD)
+     - ngspice (uV at VDD)
+   * - Earlier, x
+     - -16.96
+     - -17.00
+   * - Earlier, y
+     - 18.25
+     - 19.83
+   * - Common centroid, x and y
+     - 0
+     - 0.00
+
+The y figure of the earlier rows lies 1.6 uV from the hand value, which is
+the resolution of the balance sweep at this gradient. At ten times the
+gradient the two agree within 0.7 % along y and 0.3 % along x (run G1). The
+shifts are small against the 25 mV sigma limit, because the pitch of one unit
+is short against a 100 um gradient length. Note that the centroid rule also
+removes the term for a steeper local gradient, which grows in proportion.
+
 3 Mismatch
 ==========
 
@@ -307,6 +392,19 @@ at least 31 %. The leakage shift at 125 C is held within 15 % on every core
 during sizing and on a tile core of N = 8, K = 9 without off units, where it
 is 4.0 mV at VIN (``tests/test_currents.py``).
 
+The sizing step makes a second simulation of VINREF before it writes the
+record. It sweeps VIN on the core subcircuit that the netlist writer
+generates from the record, off devices and dummies included, with both
+collectors held at VINREF through current meters, and holds the balance VIN
+within 2 mV of the prediction. The subcircuit is the text of
+``cells/uvlo_core.spice``, so a wrong unit count or emitter node in the
+writer moves the result. On ``uvlo_core`` it reads 1.023158 V, 0.39 mV below
+the prediction, of which the 38 off devices on C1 account for 0.12 mV (run
+M3). With one of the 49 Q2 devices left out, DVBE falls by m kT/q ln(49/48) =
+0.55 mV and VINREF by about 5.0 mV (G times that, and 0.26 mV of VBE1 from
+the lower current). ngspice gives -5.02 mV (run B1), and the check fails,
+as the planted fault ``dropped_q2_unit`` shows.
+
 5 Budgets
 =========
 
@@ -424,8 +522,8 @@ The area waits for the block layout.
 7 Runs
 ======
 
-Every figure above names one of these runs, all taken on 2026-12-24 on an
-8-core machine with one thread a ngspice run.
+Every figure above names one of these runs, all taken on 2026-12-24 (run G1
+on 2026-12-25) on an 8-core machine with one thread a ngspice run.
 
 .. list-table::
    :header-rows: 1
@@ -449,6 +547,19 @@ Every figure above names one of these runs, all taken on 2026-12-24 on an
      - two earlier runs of ``python -m radtripsizer.arrays`` on the
        devices points with the same off devices, used here for their ramp
        times only
+   * - M3
+     - ``make uvlo`` of the revision with the common-centroid rows and the
+       balance bench on the generated core, eight jobs
+   * - B1
+     - ``sizing.core_balance`` on the record of ``uvlo_core`` in a copy of
+       the project with ``tests/faults/dropped_q2_unit.patch`` applied, and
+       in an unpatched copy
+   * - G1
+     - ``gradient.simulated_shift_mv`` on the record of ``uvlo_core`` with
+       the earlier rows and with the common-centroid rows, along x and y, at
+       1 % and 10 % per 100 um, single thread (about 2 s a run);
+       ``tests/test_gradient.py`` repeats the earlier-rows x case and the
+       common-centroid y case
    * - C0
      - ``python -m radtripsizer.mismatch specs/uvlo.toml --jobs 3``, 40
        samples a point (seeds 1 to 40), the first calibration run

@@ -152,7 +152,7 @@ def test_every_budget_line_is_in_the_record(chosen):
                  "VCE of Q1 and Q2 at 3.63 V", "headroom at ss, -40 C",
                  "VSG(MP1) steered, hot", "delay, worst step",
                  "gain stage near a trip", "pre-latch offset", "post-latch over pre-latch", "drift",
-                 "MH on-resistance over RC", "area", "ramp run time", "signoff run in CI"):
+                 "MH on-resistance over RC", "R1/R2 gradient shift", "area", "ramp run time", "signoff run in CI"):
         assert name in names
 
 

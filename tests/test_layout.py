@@ -2,8 +2,10 @@
 # test_layout.py    Layout of the core cell: array options, ports, ties and spacings
 # ------------------------------------------------------------------------------
 import copy
+import json
 from collections import Counter
 from fractions import Fraction
+from pathlib import Path
 
 import gdstk
 import klayout.db as kdb
@@ -13,6 +15,8 @@ from radtripsizer import geometry, kit, layout, tech
 from radtripsizer.record import RecordError
 
 from standin import sized
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # array options drawn and checked in full; the cell name of one is not uvlo_core
 BUILT = {
@@ -310,6 +314,84 @@ def test_array_box_follows_the_plan():
 
 
 # ------------------------------------------------------------------------------
+# Resistor rows
+# ------------------------------------------------------------------------------
+
+# R1 and R2 counts of the three sized cores, the stand-in, and small strings
+STRINGS = [(14, 61), (18, 71), (8, 41), (8, 38), (2, 5), (5, 26), (4, 21), (3, 8), (1, 6)]
+
+
+def resistor_record(r1, r2):
+    return sized(r1=r1, r2=r2)
+
+
+@pytest.mark.parametrize("r1, r2", STRINGS)
+def test_resistor_rows_turn_onto_themselves(r1, r2):
+    plan = layout.resistor_plan(resistor_record(r1, r2))
+    assert len({len(row) for row in plan}) == 1
+    assert all(row[0] == "dummy" and row[-1] == "dummy" for row in plan)
+    assert all("r1" in row and "r2" in row for row in plan)
+    assert [row[::-1] for row in plan[::-1]] == plan
+    counts = Counter(role for row in plan for role in row)
+    assert (counts["r1"], counts["r2"]) == (r1, r2)
+    assert layout.string_centroid(plan, "r1") == layout.string_centroid(plan, "r2")
+
+
+@pytest.mark.parametrize("r1, r2", STRINGS)
+def test_fill_units_sit_at_the_row_ends(r1, r2):
+    for row in layout.resistor_plan(resistor_record(r1, r2)):
+        inner = "".join("d" if role == "dummy" else "u" for role in row).strip("d")
+        assert "d" not in inner, row
+
+
+def test_rows_of_the_chosen_core():
+    record = json.loads((ROOT / "cells" / "uvlo_core.sizing.json").read_text())
+    plan = layout.resistor_plan(record)
+    assert [row.count("r1") for row in plan] == [5, 4, 5]
+    assert {len(row) for row in plan} == {27}
+
+
+@pytest.mark.parametrize("r1, r2", [(15, 65), (1, 7), (3, 3)])
+def test_two_odd_strings_fail(r1, r2):
+    with pytest.raises(layout.LayoutError, match="both odd"):
+        layout.resistor_plan(resistor_record(r1, r2))
+
+
+def test_string_centroid_by_hand():
+    # R1 at slots 1 and 4 of row 0, R2 at slots 2 and 3 of row 0 and slot 1 of row 1
+    plan = [["dummy", "r1", "r2", "r2", "r1"], ["dummy", "r2", "dummy", "dummy", "dummy"]]
+    assert layout.string_centroid(plan, "r1") == (Fraction(5, 2), Fraction(0))
+    assert layout.string_centroid(plan, "r2") == (Fraction(2), Fraction(1, 3))
+
+
+@pytest.mark.parametrize("row, swap", [(0, +1), (2, -1)])
+def test_rows_moved_off_the_centroid_fail(monkeypatch, row, swap):
+    original = layout._string_rows
+
+    def moved(*args):
+        plan = original(*args)
+        first = plan[row].index("r1")
+        plan[row][first], plan[row][first + swap] = plan[row][first + swap], plan[row][first]
+        return plan
+
+    monkeypatch.setattr(layout, "_string_rows", moved)
+    with pytest.raises(layout.LayoutError, match="R1 centroid .* differs from R2 centroid"):
+        layout.resistor_plan(sized(r1=14, r2=61))
+
+
+def test_inner_dummy_fails_before_drawing(layouts, monkeypatch, tmp_path):
+    record = record_of(BUILT["tiles_n4_k1"])
+    plan = layout.resistor_plan(record)
+    inner = copy.deepcopy(plan)
+    middle = len(inner) // 2
+    spot = inner[middle].index("r2", 2)
+    inner[middle][spot] = "dummy"
+    monkeypatch.setattr(layout, "resistor_plan", lambda record: inner)
+    with pytest.raises(layout.LayoutError, match="is not at a row end"):
+        layout.build(record, tmp_path / "gds" / "uvlo_core.gds", tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
 # Tile of N = 4, K = 1
 # ------------------------------------------------------------------------------
 
@@ -405,6 +487,30 @@ def test_substrate_ties_within_reach(built):
     nplus, far = untied(chip, top)
     assert nplus.count() >= len(layout.array_plan(record)["placements"])
     assert far.is_empty()
+
+
+def test_no_metal_over_a_resistor_body(built):
+    _, _, chip, top = built
+    bodies = flat(chip, top, tech.POLYRES)
+    for metal in tech.METALS:
+        assert (bodies & flat(chip, top, metal)).is_empty(), metal
+
+
+def test_every_resistor_row_carries_both_tracks_on_both_sides(built):
+    record, _, chip, top = built
+    bodies = flat(chip, top, tech.POLYRES)
+    metal2 = flat(chip, top, tech.METAL2)
+    rows = {}
+    for body in bodies.each():
+        box = body.bbox()
+        rows.setdefault((box.bottom, box.top), []).append(box)
+    assert len(rows) == len(layout.resistor_plan(record))
+    for (bottom, top_y), boxes in rows.items():
+        left, right = min(b.left for b in boxes), max(b.right for b in boxes)
+        for offset in (tech.RES_TRACK_1, tech.RES_TRACK_2):
+            for y in (bottom - um(offset), top_y + um(offset)):
+                line = kdb.Region(kdb.Box(left, y - 1, right, y + 1))
+                assert not (line & metal2).is_empty(), (bottom, offset, y)
 
 
 def guard_ring(chip, top):

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_sizing.py    Sizing of uvlo_core and the checks it makes
 # ------------------------------------------------------------------------------
+import copy
 import dataclasses
 import json
 import math
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from radtripsizer import equations, record, sizing, spec, tech
+from radtripsizer import equations, netlist, record, sizing, spec, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec.load(ROOT / "specs" / "uvlo_n4.toml")
@@ -56,6 +57,19 @@ def test_choose_strings_takes_fewest_units():
 def test_choose_strings_passes_over_a_costly_ratio():
     # 4 units give 21/4, 0.05 off (6.7 mV at VDD); 5 units give 26/5, exact
     assert sizing.choose_strings(5.2, 73400.0, 2.0, 0.0236, 2.83) == (5, 26)
+
+
+def test_choose_strings_passes_over_two_odd_strings():
+    # 21/5 is exact but has no common centroid; 17/4, 25/6 and 38/9 cost
+    # 6.7, 4.5 and 3.0 mV, and 42/10 is exact again
+    assert sizing.choose_strings(4.2, 73400.0, 2.0, 0.0236, 2.83) == (10, 42)
+
+
+@pytest.mark.parametrize("target", [4.06, 4.2, 4.43, 4.6, 5.22, 5.4])
+def test_choose_strings_never_returns_two_odd_strings(target):
+    n1, n2 = sizing.choose_strings(target, 73400.0, 2.0, 0.0236, 2.83)
+    assert not (n1 % 2 and n2 % 2)
+    assert sizing.tilt_vdd_mv(n2 / n1, target, 0.0236, 2.83) <= sizing.QUANTISATION_LIMIT_MV
 
 
 def test_choose_strings_fails_past_limit(monkeypatch):
@@ -155,13 +169,11 @@ def test_vinref_against_balance_run(sized):
 
 def test_drift_against_balance_runs(sized, tmp_path):
     """Balance runs at both ends and mid-range hold VINREF(T) and the predicted drift."""
-    unit, found, fit = sized["resistor_unit"], sized["equations"], sized["vbe_fit"]
-    n1, n2 = sized["r1"]["units"], sized["r2"]["units"]
+    found, fit = sized["equations"], sized["vbe_fit"]
     simulated = []
     for temp in (SPEC.temp_min_c, SPEC.temp_mid_c, SPEC.temp_max_c):
         predicted = equations.vinref(fit, found["g"], SPEC.n, temp)
-        run = sizing.balance(SPEC, n1, n2, unit["w_um"], unit["l_um"], predicted,
-                             tmp_path / f"t{int(temp + 50)}", temp_c=temp)
+        run = sizing.core_balance(sized, predicted, tmp_path / f"t{int(temp + 50)}", temp_c=temp)
         sizing.check_vinref(predicted, run["vinref_v"])
         simulated.append(run["vinref_v"])
 
@@ -173,12 +185,69 @@ def test_drift_against_balance_runs(sized, tmp_path):
 
 def test_balance_run_catches_half_the_ptat_term(sized, tmp_path):
     """R2 halved halves G, which the balance run must show far past the tolerance."""
-    unit, found = sized["resistor_unit"], sized["equations"]
-    n1, n2 = sized["r1"]["units"], sized["r2"]["units"]
-    halved = sizing.balance(SPEC, n1, n2 // 2, unit["w_um"], unit["l_um"], found["vinref_v"], tmp_path)
+    found = sized["equations"]
+    halved = copy.deepcopy(sized)
+    halved["r2"]["units"] //= 2
+    run = sizing.core_balance(halved, found["vinref_v"], tmp_path)
     with pytest.raises(sizing.SizingError, match="misses the predicted"):
-        sizing.check_vinref(found["vinref_v"], halved["vinref_v"])
-    assert found["vinref_v"] - halved["vinref_v"] > 0.15
+        sizing.check_vinref(found["vinref_v"], run["vinref_v"])
+    assert found["vinref_v"] - run["vinref_v"] > 0.15
+
+
+# ------------------------------------------------------------------------------
+# Balance of the generated core
+# ------------------------------------------------------------------------------
+
+def _committed(cell):
+    return json.loads((ROOT / "cells" / f"{cell}.sizing.json").read_text())
+
+
+@pytest.mark.parametrize("cell", ["uvlo_core", "uvlo_core_k9", "uvlo_core_n4"])
+def test_balance_of_the_generated_core(tmp_path, cell):
+    """The committed record's own netlist balances at its predicted VINREF."""
+    sized = _committed(cell)
+    predicted = sized["equations"]["vinref_v"]
+    run = sizing.core_balance(sized, predicted, tmp_path)
+    sizing.check_vinref(predicted, run["vinref_v"])
+    assert run["ic_a"] == pytest.approx(sized["bias"]["current_27c_a"], rel=0.01)
+
+
+def test_balance_bench_instances_the_netlist(tmp_path):
+    sized = _committed("uvlo_core_n4")
+    sizing.core_balance(sized, sized["equations"]["vinref_v"], tmp_path)
+    deck = (tmp_path / "core_balance" / "core_balance.sp").read_text()
+    assert "\n".join(netlist.lines(sized)) in deck
+    assert "\nXCORE vin c1 c2 0 uvlo_core_n4\n" in deck
+    outside = deck.split(".ends uvlo_core_n4")[1]
+    assert "npn13G2" not in outside and "rhigh" not in outside
+
+
+def test_balance_bench_of_a_garbled_record_fails(tmp_path):
+    sized = _committed("uvlo_core_n4")
+    del sized["r2"]
+    with pytest.raises(sizing.SizingError, match="core balance bench.*'r2'"):
+        sizing.core_balance(sized, 1.0232, tmp_path)
+
+
+def test_balance_bench_of_two_odd_strings_fails(tmp_path):
+    sized = _committed("uvlo_core_n4")
+    sized["r1"]["units"] = 9
+    with pytest.raises(sizing.SizingError, match="core balance bench.*both odd"):
+        sizing.core_balance(sized, 1.0232, tmp_path)
+
+
+def test_failed_balance_run_is_a_sizing_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sizing.SizingError, match="core balance run failed"):
+        sizing.core_balance(_committed("uvlo_core_n4"), 1.0232, tmp_path)
+
+
+def test_unparsed_balance_output_fails(tmp_path, monkeypatch):
+    def unreadable(name, deck, runs_dir, names):
+        raise sizing.ngspice.SimulationError("figure 'vinref' is missing from the output")
+    monkeypatch.setattr(sizing.ngspice, "run", unreadable)
+    with pytest.raises(sizing.SizingError, match="vinref' is missing"):
+        sizing.core_balance(_committed("uvlo_core_n4"), 1.0232, tmp_path)
 
 
 def test_summary_names_the_sizes(sized):

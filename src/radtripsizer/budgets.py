@@ -5,8 +5,8 @@ import json
 from importlib import resources
 from pathlib import Path
 
-from radtripsizer import (bias, branches, capacitance, currents, frontend, handover, mismatch,
-                          netlist, speed)
+from radtripsizer import (bias, branches, capacitance, currents, frontend, gradient, handover,
+                          mismatch, netlist, speed)
 from radtripsizer import block as blocklib
 from radtripsizer.record import rounded
 
@@ -145,6 +145,7 @@ def size(record, spec, runs_dir, calibration=None):
         "mismatch": sigma,
     })
     block["speed"] = speed.size(record, block, runs_dir / "speed")
+    block["gradient"] = gradient.size(record)
     block["budgets"] = lines(record, block)
     return rounded(block, 6)
 
@@ -241,6 +242,8 @@ def lines(record, block):
     sigma = block["mismatch"]["total_mv"]
     slowest = block["speed"]["worst"]
     least, limit_mv = front["handover"]["least"], front["handover"]["limit_v"] * 1e3
+    tilt = block["gradient"]
+    shift_mv, _ = gradient.worst_mv(tilt)
     return [
         _line("trip sigma at VDD", sigma, "mV", TRIP_SIGMA_MV, sigma <= TRIP_SIGMA_MV,
               "RSS of the mismatch table, HBT term calibrated to the core Monte Carlo"),
@@ -287,6 +290,9 @@ def lines(record, block):
         _line("MH on-resistance over RC", block["mh"]["ratio_worst"], "1", SWITCH_RATIO,
               block["mh"]["ratio_worst"] <= SWITCH_RATIO,
               f"{block['mh']['ron_worst_ohm']:.0f} ohm at {block['mh']['worst_corner']}"),
+        _line("R1/R2 gradient shift", shift_mv, "mV", None, None,
+              f"rising trip under {tilt['gradient_per_um'] * 1e4:g} % per 100 um of rhigh sheet "
+              f"resistance, first order, larger of x ({tilt['x_mv']:.4f}) and y ({tilt['y_mv']:.4f})"),
         _line("area", flows["area"]["total_um2"], "um2", None, None,
               "array, strings with dummies, MOS devices and guard rings"),
         _line("ramp run time", None, "s", RAMP_S, None,

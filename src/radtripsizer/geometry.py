@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# geometry.py    Centroid and guard-ring proofs of the core array
+# geometry.py    Centroid, guard-ring and resistor-pair proofs of the core
 # ------------------------------------------------------------------------------
 import argparse
 import math
@@ -16,7 +16,8 @@ from radtripsizer import tech
 # Limits, nets and layers
 # ------------------------------------------------------------------------------
 
-CENTROID_TOLERANCE = Fraction(1, 1000)    # um, one database unit of 1 nm
+CENTROID_TOLERANCE     = Fraction(1, 1000)    # um, one database unit of 1 nm
+RES_CENTROID_TOLERANCE = Fraction(1, 10)      # um, R1 to R2
 
 # emitter net label and the role of every emitter window on it
 ROLES = {"E": "Q1", "E2": "Q2", "VSS": "off"}
@@ -24,6 +25,11 @@ NETS  = {role: net for net, role in ROLES.items()}
 
 LABEL_DATATYPES = (tech.TEXT_DATATYPE, tech.PIN_DATATYPE)
 GDS_HEADER      = b"\x00\x06\x00\x02"     # first record of every GDS stream
+
+# resistor strings: name, the net each starts on and the net it ends on; a
+# unit with both heads on the dummy net is a dummy
+STRINGS   = (("R1", "E2", "E"), ("R2", "E", "VSS"))
+DUMMY_NET = "VSS"
 
 # conductors from Activ up to TopMetal2, and the layer pairs that touch
 METALS = tech.METALS + [tech.TOPMETAL1, tech.TOPMETAL2]
@@ -190,15 +196,20 @@ def _box(box, dbu):
 # Net trace
 # ------------------------------------------------------------------------------
 
-def trace(layout, top):
-    """Flat net trace of the conductor stack: (extractor, layer regions, label collections)."""
+def trace(layout, top, gatpoly=False):
+    """Flat net trace of the conductor stack: (extractor, layer regions, label collections).
+
+    With `gatpoly`, GatPoly conducts too and joins Cont; resistor bodies never conduct.
+    """
+    conductors = CONDUCTORS + [tech.GATPOLY] if gatpoly else CONDUCTORS
+    joins = JOINS + [(tech.GATPOLY, tech.CONT)] if gatpoly else JOINS
     extractor = kdb.LayoutToNetlist(top.name, layout.dbu)
     regions = {}
-    for layer in CONDUCTORS:
+    for layer in conductors:
         regions[layer] = flat(layout, top, layer)
         extractor.register(regions[layer], f"{layer[0]}_{layer[1]}")
         extractor.connect(regions[layer])
-    for a, b in JOINS:
+    for a, b in joins:
         extractor.connect(regions[a], regions[b])
 
     labels = {}
@@ -237,6 +248,13 @@ def loose_labels(extractor, labels):
             if (metal, text.string, point.x, point.y) not in attached:
                 loose.append((text.string, metal, (point.x, point.y)))
     return loose
+
+
+def _apart(first, second, dbu):
+    """Squared distance of two centroids in um2, exact, and the distance in nm."""
+    dx, dy = first[0] - second[0], first[1] - second[1]
+    squared = (dx * dx + dy * dy) * dbu * dbu
+    return squared, math.sqrt(squared) * 1000
 
 
 def _first(polygons):
@@ -321,10 +339,7 @@ def centroid_proof(layout, top):
     if centres["Q1"] is None or centres["Q2"] is None:
         return proof
 
-    dx = centres["Q1"][0] - centres["Q2"][0]
-    dy = centres["Q1"][1] - centres["Q2"][1]
-    squared = (dx * dx + dy * dy) * dbu * dbu
-    distance_nm = math.sqrt(squared) * 1000
+    squared, distance_nm = _apart(centres["Q1"], centres["Q2"], dbu)
     proof.figures["distance_squared_um2"] = squared
     report(f"centroid: distance {distance_nm:.3f} nm, tolerance "
            f"{float(CENTROID_TOLERANCE) * 1000:.3f} nm")
@@ -434,27 +449,257 @@ def guard_ring_proof(layout, top):
 
 
 # ------------------------------------------------------------------------------
+# Resistor-pair proof
+# ------------------------------------------------------------------------------
+
+def _centre(polygon):
+    return polygon.bbox().center().x, polygon.bbox().center().y
+
+
+def resistor_units(layout, top):
+    """Every rhigh body with the nets of its heads: units, faults, net names, extractor, labels.
+
+    A unit holds its body, the net id and centre of each of its two heads. A body
+    that does not touch exactly two traced GatPoly heads is a fault, given as
+    (body, heads touched).
+    """
+    bodies = flat(layout, top, tech.POLYRES).merged()
+    extractor, regions, labels = trace(layout, top, gatpoly=True)
+    heads = regions[tech.GATPOLY].merged().interacting(bodies)
+
+    # net of every head, and the labels of each net that holds one
+    head_nets = {}
+    names = {}
+    for circuit in extractor.netlist().each_circuit():
+        for net in circuit.each_net():
+            found = extractor.shapes_of_net(net, regions[tech.GATPOLY], True)
+            if found.is_empty():
+                continue
+            touched = heads.interacting(found)
+            if touched.is_empty():
+                continue
+            names[net.cluster_id] = _net_names(extractor, net, labels)
+            for polygon in touched.each():
+                head_nets[polygon] = net.cluster_id
+
+    units, faults = [], []
+    for body in bodies.each():
+        touching = sorted(heads.interacting(kdb.Region(body)).each(),
+                          key=lambda polygon: (_centre(polygon)[1], _centre(polygon)[0]))
+        if len(touching) != 2 or any(polygon not in head_nets for polygon in touching):
+            faults.append((body, len(touching)))
+            continue
+        units.append({"body": body, "nets": [head_nets[polygon] for polygon in touching],
+                      "heads": [_centre(polygon) for polygon in touching]})
+    units.sort(key=lambda unit: (_centre(unit["body"])[1], _centre(unit["body"])[0]))
+    faults.sort(key=lambda fault: (_centre(fault[0])[1], _centre(fault[0])[0]))
+    return units, faults, names, extractor, labels
+
+
+def _onward(incident, net, taken, chain):
+    return [index for index in incident.get(net, []) if index not in taken and index not in chain]
+
+
+def _walk(units, incident, start, end, taken, name):
+    """Units in series from net `start` to net `end`: the chain, its fault or None, the last net."""
+    chain = []
+    net = start
+    seen = {start}
+    while True:
+        options = _onward(incident, net, taken, chain)
+        if not options:
+            return chain, "stop", net
+        if len(options) > 1:
+            return chain, "branch", net
+        index = options[0]
+        chain.append(index)
+        first, second = units[index]["nets"]
+        if first == second:
+            return chain, "short", net
+        net = second if first == net else first
+        if net == end:
+            return chain, None, net
+        if net in seen:
+            return chain, "loop", net
+        if name(net) is not None:
+            return chain, "label", net
+        seen.add(net)
+
+
+def resistor_pair_proof(layout, top):
+    """R1 (net E2 to E) and R2 (net E to VSS) rhigh bodies share their area-weighted centroid."""
+    proof = Proof("resistor-pair")
+    dbu = _dbu(layout)
+    report = proof.lines.append
+    polyres = f"PolyRes {tech.POLYRES[0]}/{tech.POLYRES[1]}"
+
+    if flat(layout, top, tech.POLYRES).is_empty():
+        proof.fail(f"no rhigh body ({polyres}) in {top.name}")
+        return proof
+
+    units, faults, names, extractor, labels = resistor_units(layout, top)
+    report(f"resistor pair: top cell {top.name}, "
+           f"{_count(len(units) + len(faults), 'rhigh unit')} ({polyres})")
+    for label, metal, point in loose_labels(extractor, labels):
+        report(f"resistor pair: label {label} at {_point(point, dbu)} lies on no "
+               f"{metal[0]}/{metal[1]} shape")
+    for body, count in faults:
+        report(f"resistor pair: body at {_point(_centre(body), dbu)} touches "
+               f"{_count(count, 'GatPoly head')}, not 2")
+    if faults:
+        proof.fail(f"{_count(len(faults), 'rhigh unit')} without two traced heads, first at "
+                   f"{_point(_centre(faults[0][0]), dbu)}")
+
+    def where(index):
+        return _point(_centre(units[index]["body"]), dbu)
+
+    def name(net):
+        found = names.get(net, set())
+        return next(iter(found)) if len(found) == 1 else None
+
+    def describe(net):
+        found = names.get(net, set())
+        if not found:
+            return "an unlabelled net"
+        if len(found) > 1:
+            return f"one net labelled {' and '.join(sorted(found))}"
+        return f"net {next(iter(found))}"
+
+    # a name must label one head net, and a head net carry one name at most
+    doubled = sorted((net for net, found in names.items() if len(found) > 1),
+                     key=lambda net: sorted(names[net]))
+    for net in doubled:
+        first = min(head for unit in units for head, on in zip(unit["heads"], unit["nets"])
+                    if on == net)
+        report(f"resistor pair: {describe(net)}, first head at {_point(first, dbu)}")
+        proof.fail(f"{describe(net)} holds resistor heads")
+    named = {}
+    for net in names:
+        if name(net) is not None:
+            named.setdefault(name(net), []).append(net)
+    texts = {text.string for collection in labels.values() for text in collection.each()}
+
+    ends = {}
+    for label in dict.fromkeys(net for _, start, end in STRINGS for net in (start, end)):
+        nets = named.get(label, [])
+        ends[label] = nets[0] if len(nets) == 1 else None
+        if len(nets) > 1:
+            proof.fail(f"{len(nets)} separate nets labelled {label} hold resistor heads")
+        elif not nets and label in texts:
+            proof.fail(f"no resistor head on a net labelled {label} alone")
+        elif not nets:
+            proof.fail(f"no label {label} in {top.name}")
+
+    # dummies, then each string from its start net
+    dummies = [index for index, unit in enumerate(units)
+               if all(name(net) == DUMMY_NET for net in unit["nets"])]
+    incident = {}
+    for index, unit in enumerate(units):
+        if index in dummies:
+            continue
+        for net in set(unit["nets"]):
+            incident.setdefault(net, []).append(index)
+
+    taken = set(dummies)
+    chains = {}
+    for string, start, end in STRINGS:
+        first, last = ends[start], ends[end]
+        chains[string] = []
+        if first is None or last is None:
+            continue
+        chain, fault, net = _walk(units, incident, first, last, taken, name)
+        route = f"{string} from net {start} to net {end}"
+        if fault == "branch":
+            places = " and ".join(where(index) for index in _onward(incident, net, taken, chain))
+            report(f"resistor pair: {route} branches after {_count(len(chain), 'unit')}, "
+                   f"into the units at {places}")
+            proof.fail(f"{string} branches after {_count(len(chain), 'unit')}")
+        elif fault == "stop":
+            at = f"after the unit at {where(chain[-1])}" if chain else f"on net {start}"
+            report(f"resistor pair: {route} stops after {_count(len(chain), 'unit')}, {at}")
+            proof.fail(f"{string} stops short of net {end} after {_count(len(chain), 'unit')}")
+        elif fault is not None:
+            problem = {"short": "has both heads on one net",
+                       "loop":  "closes a loop",
+                       "label": f"leads onto {describe(net)}"}[fault]
+            report(f"resistor pair: {route}: the unit at {where(chain[-1])} {problem}")
+            proof.fail(f"{string} {problem} after {_count(len(chain), 'unit')}")
+        chains[string] = chain
+        taken.update(chain)
+
+    # every unit on a string or a dummy
+    spare = [index for index in range(len(units)) if index not in taken]
+    for index in spare:
+        first, second = units[index]["nets"]
+        report(f"resistor pair: unit at {where(index)} with heads on {describe(first)} and "
+               f"{describe(second)} is on no string and is not a dummy")
+    if spare:
+        proof.fail(f"{_count(len(spare), 'unit')} on no string and not a dummy, first at "
+                   f"{where(spare[0])}")
+
+    # counts and centroids
+    report(f"resistor pair: units R1 {len(chains['R1'])}, R2 {len(chains['R2'])}, "
+           f"dummy {len(dummies)}")
+    proof.figures["dummy"] = {"count": len(dummies)}
+    centres = {}
+    for string, start, end in STRINGS:
+        bodies = [units[index]["body"] for index in chains[string]]
+        centre, area2 = centroid(bodies)
+        centres[string] = centre
+        area = float(Fraction(area2, 2) * dbu * dbu)
+        line = (f"resistor pair: {string} net {start:<2} to {end:<3} units "
+                f"{len(bodies):4d}  area {area:.4f} um2")
+        if centre is not None:
+            line += f"  centroid {_point(centre, dbu)}"
+        report(line)
+        proof.figures[string] = {"count": len(bodies), "area2_dbu2": area2,
+                                 "centroid_dbu": centre}
+        if centre is None:
+            proof.fail(f"no {string} unit (net {start} to net {end})")
+    if centres["R1"] is None or centres["R2"] is None:
+        return proof
+
+    squared, distance_nm = _apart(centres["R1"], centres["R2"], dbu)
+    tolerance_nm = float(RES_CENTROID_TOLERANCE) * 1000
+    proof.figures["distance_squared_um2"] = squared
+    report(f"resistor pair: distance {distance_nm:.3f} nm, tolerance {tolerance_nm:.3f} nm")
+    if squared > RES_CENTROID_TOLERANCE ** 2:
+        proof.fail(f"R1 centroid {_point(centres['R1'], dbu)} and R2 centroid "
+                   f"{_point(centres['R2'], dbu)} lie {distance_nm:.3f} nm apart, over "
+                   f"{tolerance_nm:.3f} nm")
+
+    proof.passed = not proof.reasons
+    return proof
+
+
+# ------------------------------------------------------------------------------
 # Runner and command line
 # ------------------------------------------------------------------------------
 
-PROOFS = {"centroid": centroid_proof, "guard-ring": guard_ring_proof}
+PROOFS = {"centroid": centroid_proof, "guard-ring": guard_ring_proof,
+          "resistor-pair": resistor_pair_proof}
 
 
-def run(path, top=None, out=print):
-    """Both proofs on one GDS; prints their reports and verdicts, returns the proofs."""
+def run(path, top=None, out=print, names=None):
+    """The named proofs, all by default, on one GDS; prints their reports, returns them."""
+    names = list(PROOFS) if names is None else list(names)
+    unknown = [name for name in names if name not in PROOFS]
+    if unknown or not names:
+        raise ValueError(f"no proof named {', '.join(unknown) or 'at all'}; the proofs are "
+                         f"{', '.join(PROOFS)}")
     try:
         layout, cell = load(path, top)
     except GeometryError as error:
-        proofs = [Proof(name, reasons=[str(error)]) for name in PROOFS]
+        proofs = [Proof(name, reasons=[str(error)]) for name in names]
         for proof in proofs:
             out(proof.verdict(path))
         return proofs
 
     proofs = []
-    for name, check in PROOFS.items():
+    for name in names:
         # a proof that crashes is a failed proof, never a silent pass
         try:
-            proof = check(layout, cell)
+            proof = PROOFS[name](layout, cell)
         except Exception as error:
             proof = Proof(name, reasons=[f"proof crashed ({type(error).__name__}: {error})"])
         for line in proof.lines:
@@ -467,7 +712,7 @@ def run(path, top=None, out=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m radtripsizer.geometry",
-        description="Centroid and guard-ring proofs of the uvlo_core array.")
+        description="Centroid, guard-ring and resistor-pair proofs of the uvlo_core cell.")
     parser.add_argument("gds", nargs="+", help="GDS files to check")
     parser.add_argument("--top", help="top cell name, needed when a file has several")
     args = parser.parse_args(argv)

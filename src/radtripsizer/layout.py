@@ -260,8 +260,74 @@ def array_box(record):
 def _interleave(first, second):
     """Slots of a row with `first` units of R1 spread evenly among `second` of R2."""
     slots = first + second
-    chosen = {math.floor((index + 0.5) * slots / first) for index in range(first)}
+    chosen = {math.floor((index + 0.5) * slots / first) for index in range(first)} if first else set()
     return ["r1" if slot in chosen else "r2" for slot in range(slots)]
+
+
+def _palindrome(first, second):
+    """A row that reads the same from either end: halves interleaved, the odd unit centred."""
+    if first % 2 and second % 2:
+        raise LayoutError(f"a row of {first} R1 and {second} R2 units has no centre for both")
+    half = _interleave(first // 2, second // 2)
+    middle = ["r1"] if first % 2 else ["r2"] if second % 2 else []
+    return half + middle + half[::-1]
+
+
+def _share(count, rows):
+    """Units in each row: rows that a half turn exchanges get equal shares."""
+    base, extra = divmod(count, rows)
+    shares = [base] * rows
+    if extra % 2:
+        shares[rows // 2] += 1
+        extra -= 1
+    for pair in range(extra // 2):
+        shares[pair] += 1
+        shares[rows - 1 - pair] += 1
+    return shares
+
+
+def _row_slots(r1, r2, rows):
+    """Slots a row for `rows` rows that a half turn maps onto themselves, or None.
+
+    A unit left without a partner must sit at the centre, so at most one string
+    may be odd, and only when both the row count and the row length are odd.
+    Fill units come in pairs at the row ends.
+    """
+    if (r1 % 2 and r2 % 2) or (rows % 2 == 0 and (r1 + r2) % 2):
+        return None
+    slots = -(-(r1 + r2) // rows)
+    while (rows * slots - r1 - r2) % 2:
+        slots += 1
+    return slots
+
+
+def _string_rows(r1, r2, rows, slots):
+    """Rows of R1, R2 and fill units, top row first, unchanged by a half turn."""
+    first = _share(r1, rows)
+    fill = _share(rows * slots - r1 - r2, rows)
+    plan = []
+    for row in range(rows):
+        mirror = rows - 1 - row
+        second = slots - first[row] - fill[row]
+        if first[row] < 1 or second < 1:
+            raise LayoutError(f"resistor row {row} of {rows} holds {first[row]} R1 and "
+                              f"{second} R2 units, not both strings")
+        if row == mirror:
+            ends = ["dummy"] * (fill[row] // 2)
+            plan.append(ends + _palindrome(first[row], second) + ends)
+        elif row < mirror:
+            plan.append(["dummy"] * fill[row] + _interleave(first[row], second))
+        else:
+            plan.append(plan[mirror][::-1])
+    return plan
+
+
+def string_centroid(plan, string):
+    """Mean (slot, row) of a string's units, as exact fractions of the pitches."""
+    places = [(position, row) for row, slots in enumerate(plan)
+              for position, role in enumerate(slots) if role == string]
+    return (Fraction(sum(p for p, _ in places), len(places)),
+            Fraction(sum(r for _, r in places), len(places)))
 
 
 def _resistor_extent(record, row_units, rows):
@@ -279,7 +345,7 @@ def _row_pitch(record):
 
 
 def resistor_plan(record):
-    """Rows of rhigh units, top row first: a dummy at each end, R1 and R2 interleaved."""
+    """Rows of rhigh units, top row first: R1 and R2 on one centroid, a dummy at each end."""
     validate(record)
     r1 = record["r1"]["units"]
     r2 = record["r2"]["units"]
@@ -289,16 +355,21 @@ def resistor_plan(record):
     # every row holds both strings, so a string never skips a row
     best = None
     for rows in range(1, min(r1, r2) + 1):
-        row_units = max(a + b for a, b in zip(_split(r1, rows), _split(r2, rows)))
-        width, height = _resistor_extent(record, row_units, rows)
+        slots = _row_slots(r1, r2, rows)
+        if slots is None:
+            continue
+        width, height = _resistor_extent(record, slots, rows)
         area = max(width, array_width + 5 * tech.SPINE_PITCH) * (array_height + height)
         if best is None or area < best[0] - 1e-6:
-            best = (area, rows)
+            best = (area, rows, slots)
+    if best is None:
+        raise LayoutError(f"R1 of {r1} and R2 of {r2} units are both odd, so no half turn "
+                          f"maps the strings onto themselves")
 
-    rows = best[1]
-    plan = []
-    for first, second in zip(_split(r1, rows), _split(r2, rows)):
-        plan.append(["dummy"] + _interleave(first, second) + ["dummy"])
+    plan = [["dummy"] + row + ["dummy"] for row in _string_rows(r1, r2, best[1], best[2])]
+    first, second = string_centroid(plan, "r1"), string_centroid(plan, "r2")
+    if first != second:
+        raise LayoutError(f"resistors: R1 centroid {first} differs from R2 centroid {second}")
     return plan
 
 
@@ -721,7 +792,11 @@ def draw_resistors(canvas, record, plan, res_cell, res, left, top):
             canvas.cell.add(gdstk.Reference(res_cell, (x, bottoms[row] - body[1])))
             if role != "dummy":
                 continue
-            to_left = position == 0
+
+            # dummies sit in runs at the row ends and strap out to the ring over each other
+            to_left = all(other == "dummy" for other in slots[:position])
+            if not to_left and not all(other == "dummy" for other in slots[position:]):
+                raise LayoutError(f"resistor row {row}: dummy at {position} is not at a row end")
             for side in ("bottom", "top"):
                 box = head(row, position, side)
                 edge = inner[0] - tech.OVERLAP if to_left else inner[2] + tech.OVERLAP
@@ -851,7 +926,8 @@ def build(record, gds_path, work_dir):
         for name, x, y in terminals:
             if name == net:
                 columns[x] = min(columns.get(x, y), y)
-        canvas.hline(tech.METAL4, min(columns), spine_x[net], bus[net], tech.WIRE)
+        reach = [*columns, spine_x[net]]
+        canvas.hline(tech.METAL4, min(reach), max(reach), bus[net], tech.WIRE)
         canvas.stack(spine_x[net], bus[net], 3, 4)
         spans[net].append(bus[net])
         for x, low in columns.items():

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 import math
 
-from radtripsizer import equations, netlist, ngspice, tech, vbe
+from radtripsizer import equations, layout, netlist, ngspice, tech, vbe
+from radtripsizer.record import RecordError
 from radtripsizer.record import significant as _round
 
 GENERATOR = "radtripsizer size (src/radtripsizer/sizing.py)"
@@ -113,6 +114,11 @@ def choose_strings(target, r1_ohm, w_um, ptat_span_v, gain):
         length = unit_length_hand(w_um, r1_ohm / n1)
         if n1 + n2 > UNITS_MAX or not UNIT_LENGTH_MIN_UM <= length <= UNIT_LENGTH_MAX_UM:
             continue
+
+        # R1 and R2 are placed point-symmetrically, and two odd strings
+        # would both need the centre slot
+        if n1 % 2 and n2 % 2:
+            continue
         cost = tilt_vdd_mv(n2 / n1, target, ptat_span_v, gain)
         candidates.append((cost > QUANTISATION_LIMIT_MV, n1 + n2, cost, n1, n2))
     if not candidates:
@@ -126,27 +132,26 @@ def choose_strings(target, r1_ohm, w_um, ptat_span_v, gain):
 
 
 # ------------------------------------------------------------------------------
-# Second simulation: balance of the sized core
+# Second simulation: balance of the generated core
 # ------------------------------------------------------------------------------
 
-def balance(spec, n1, n2, w_um, l_um, predicted_v, runs_dir, temp_c=TEMP_REF_C):
-    """VIN where IC1 = IC2 in the sized core, with the collectors held near VIN."""
+def core_balance(record, predicted_v, runs_dir, temp_c=TEMP_REF_C):
+    """VIN where IC1 = IC2 in the record's core subcircuit, collectors held near VIN."""
+    try:
+        core = netlist.lines(record)
+    except (RecordError, layout.LayoutError) as error:
+        raise SizingError(f"core balance bench: {error}") from None
     collector = round(predicted_v, 2)
     start = max(0.3, round(predicted_v - BALANCE_SPAN_V, 2))
     stop = round(predicted_v + BALANCE_SPAN_V, 2)
-    count, nx = spec.q2_devices
-    q1 = [f"XQ1_{i + 1} c1 vin e 0 npn13G2 Nx=1" for i in range(spec.k)]
-    q2 = [f"XQ2_{i + 1} c2 vin q2e 0 npn13G2 Nx={nx}" for i in range(count)]
     deck = ngspice.render(ngspice.template("core_balance"), {
+        "CELL":       record["cell"],
+        "CORE":       "\n".join(core),
         "VIN_START":  ngspice.number(start),
         "VIN_STOP":   ngspice.number(stop),
         "VIN_STEP":   ngspice.number(BALANCE_STEP_V),
         "VCOL":       ngspice.number(collector),
         "TEMP":       ngspice.number(temp_c),
-        "Q1_UNITS":   "\n".join(q1),
-        "Q2_UNITS":   "\n".join(q2),
-        "R1_STRING":  netlist.rhigh_string("R1", n1, w_um, l_um, "q2e", "e", "0"),
-        "R2_STRING":  netlist.rhigh_string("R2", n2, w_um, l_um, "e", "0", "0"),
     })
     try:
         figures = ngspice.run("core_balance", deck, runs_dir, ["vinref", "ic_balance"])
@@ -279,10 +284,6 @@ def _size(spec, runs_dir):
     check_current(current, fit["ic_27c_a"])
     found = equations.analyse(fit, n, 2 * n2 / n1, spec, TEMP_REF_C)
 
-    # second simulation of VINREF
-    simulated = balance(spec, n1, n2, width, length, found["vinref_v"], runs_dir)
-    error_mv = check_vinref(found["vinref_v"], simulated["vinref_v"])
-
     # off units on Q1's collector
     ql, leakage = leakage_balance(spec, runs_dir)
     array = {"layout": spec.array, "n": n, "k": k}
@@ -293,7 +294,36 @@ def _size(spec, runs_dir):
     if leakage:
         array["leakage"] = leakage
 
-    return {
+    # record without the balance run, which needs the whole core
+    predicted = {
+        "g":                     round(found["g"], 6),
+        "g_target":              round(found["g_target"], 6),
+        "r2_over_r1":            round(found["r2_over_r1"], 6),
+        "r2_over_r1_target":     round(found["r2_over_r1_target"], 6),
+        "vinref_v":              round(found["vinref_v"], 6),
+        "vinref_mid_v":          round(found["vinref_mid_v"], 6),
+        "divider_gain":          round(found["divider_gain"], 5),
+        "slope_ref_uv_per_k":    round(found["slope_ref_uv_per_k"], 3),
+        "slope_mid_uv_per_k":    round(found["slope_mid_uv_per_k"], 3),
+        "curvature_vin_mv":      round(found["curvature_vin_mv"], 3),
+        "curvature_vdd_mv":      round(found["curvature_vdd_mv"], 3),
+        "drift_vin_mv":          round(found["drift_vin_mv"], 3),
+        "drift_vdd_mv":          round(found["drift_vdd_mv"], 3),
+        "quantisation": {
+            "ratio_error":          round(found["r2_over_r1"] - found["r2_over_r1_target"], 6),
+            "slope_uv_per_k":       round(found["slope_error_uv_per_k"], 3),
+            "tilt_vin_mv":          round(found["tilt_vin_mv"], 3),
+            "tilt_vdd_mv":          round(found["tilt_vdd_mv"], 3),
+            "limit_vdd_mv":         QUANTISATION_LIMIT_MV,
+        },
+    }
+    temperatures = {
+        "temp_ref_c":  TEMP_REF_C,
+        "temp_mid_c":  spec.temp_mid_c,
+        "temp_range_c": [spec.temp_min_c, spec.temp_max_c],
+    }
+
+    record = {
         "cell":      spec.cell,
         "kit":       spec.kit,
         "spec":      spec.path,
@@ -322,40 +352,22 @@ def _size(spec, runs_dir):
             "temp_c":             TEMP_REF_C,
         },
         "vbe_fit": fit,
-        "equations": {
-            "g":                     round(found["g"], 6),
-            "g_target":              round(found["g_target"], 6),
-            "r2_over_r1":            round(found["r2_over_r1"], 6),
-            "r2_over_r1_target":     round(found["r2_over_r1_target"], 6),
-            "vinref_v":              round(found["vinref_v"], 6),
-            "vinref_mid_v":          round(found["vinref_mid_v"], 6),
-            "divider_gain":          round(found["divider_gain"], 5),
-            "slope_ref_uv_per_k":    round(found["slope_ref_uv_per_k"], 3),
-            "slope_mid_uv_per_k":    round(found["slope_mid_uv_per_k"], 3),
-            "curvature_vin_mv":      round(found["curvature_vin_mv"], 3),
-            "curvature_vdd_mv":      round(found["curvature_vdd_mv"], 3),
-            "drift_vin_mv":          round(found["drift_vin_mv"], 3),
-            "drift_vdd_mv":          round(found["drift_vdd_mv"], 3),
-            "quantisation": {
-                "ratio_error":          round(found["r2_over_r1"] - found["r2_over_r1_target"], 6),
-                "slope_uv_per_k":       round(found["slope_error_uv_per_k"], 3),
-                "tilt_vin_mv":          round(found["tilt_vin_mv"], 3),
-                "tilt_vdd_mv":          round(found["tilt_vdd_mv"], 3),
-                "limit_vdd_mv":         QUANTISATION_LIMIT_MV,
-            },
-            "vinref_ngspice": {
-                "vinref_v":       round(simulated["vinref_v"], 6),
-                "error_mv":       round(error_mv, 3),
-                "tolerance_mv":   VINREF_TOLERANCE_MV,
-                "ic_a":           _round(simulated["ic_a"]),
-                "collector_v":    simulated["collector_v"],
-                "temp_c":         simulated["temp_c"],
-            },
-            "temp_ref_c":  TEMP_REF_C,
-            "temp_mid_c":  spec.temp_mid_c,
-            "temp_range_c": [spec.temp_min_c, spec.temp_max_c],
-        },
+        "equations": {**predicted, **temperatures},
     }
+
+    # second simulation of VINREF, on the core subcircuit the record generates
+    simulated = core_balance(record, found["vinref_v"], runs_dir)
+    error_mv = check_vinref(found["vinref_v"], simulated["vinref_v"])
+    check = {
+        "vinref_v":       round(simulated["vinref_v"], 6),
+        "error_mv":       round(error_mv, 3),
+        "tolerance_mv":   VINREF_TOLERANCE_MV,
+        "ic_a":           _round(simulated["ic_a"]),
+        "collector_v":    simulated["collector_v"],
+        "temp_c":         simulated["temp_c"],
+    }
+    record["equations"] = {**predicted, "vinref_ngspice": check, **temperatures}
+    return record
 
 
 # ------------------------------------------------------------------------------

@@ -1,23 +1,18 @@
-uvlo_core balance VIN at one temperature
+@CELL@ balance VIN at one temperature
 * ------------------------------------------------------------------------------
-* core_balance.sp    VIN where IC1 = IC2 in the sized core
+* core_balance.sp    VIN where IC1 = IC2 in the generated core
 * ------------------------------------------------------------------------------
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 
+@CORE@
+
 * bases at VIN, collectors held near VIN through current meters
-Vin  vin 0 @VIN_START@
-Vcol col 0 @VCOL@
-Vc1  col c1 0
-Vc2  col c2 0
-
-* Q1 and Q2 units
-@Q1_UNITS@
-@Q2_UNITS@
-
-* R1 from Q2's emitters to E, R2 from E to VSS
-@R1_STRING@
-@R2_STRING@
+Vin   vin 0 @VIN_START@
+Vcol  col 0 @VCOL@
+Vc1   col c1 0
+Vc2   col c2 0
+XCORE vin c1 c2 0 @CELL@
 
 .control
 set num_threads=1

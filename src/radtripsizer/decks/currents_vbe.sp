@@ -9,7 +9,7 @@ npn13G2 unit VBE and base current at the bias law, one HBT corner
 Iforce 0 c @I_START@
 Ebase b 0 c 0 1
 Esub s 0 c 0 1
-XQ1 c b 0 s npn13G2 Nx=1
+XQ1 c b 0 s npn13G2 Nx=1 selft=0
 
 .control
 set num_threads=1

@@ -8,8 +8,8 @@ npn13G2 collector-substrate leakage of a unit and of a Q2 device
 Vcol col 0 @VCOL@
 Vunit col cu 0
 Vdevice col cd 0
-XQunit cu 0 0 0 npn13G2 Nx=1
-XQdevice cd 0 0 0 npn13G2 Nx=@NX@
+XQunit cu 0 0 0 npn13G2 Nx=1 selft=0
+XQdevice cd 0 0 0 npn13G2 Nx=@NX@ selft=0
 
 .control
 set num_threads=1

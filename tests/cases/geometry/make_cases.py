@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# make_cases.py    Hand-made GDS cases for the geometry proofs
+# make_cases.py    Generates the hand-made GDS cases of the geometry proofs
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -26,6 +26,17 @@ RING_GAP   = 600          # unit outline to guard-ring Activ
 RING_WIDTH = 800
 PSD_ENC    = 200
 
+# resistor block: rhigh units in one row, heads linked on Metal1 and Metal2
+RES_WIDTH  = 2000
+RES_LENGTH = 10000
+RES_PITCH  = 3000
+HEAD       = 400          # GatPoly beyond each end of the body
+CONT_ENC   = 70           # GatPoly beyond Cont
+M1_INSET   = 20           # head Metal1 inside the GatPoly
+RES_MERGE  = 10           # straps run this far into the ring
+RES_TRACKS = (1200, 1900, 2600)   # body end to each Metal2 track
+RES_RING   = (4000, 1000, 800)    # body end and outer body side to the Metal1 ring, its width
+
 # every emitter net on its own metal, so that routes never cross on one layer
 LEVELS = {"E": 1, "E2": 2, "VSS": 3, "C1": 4}
 JOG    = {1: 800, 2: 1600, 3: 2400, 4: 3200}
@@ -34,6 +45,23 @@ JOG    = {1: 800, 2: 1600, 3: 2400, 4: 3200}
 TILE = {(1, 1): "E",
         (1, 0): "E2", (0, 1): "E2", (2, 1): "E2", (1, 2): "E2",
         (0, 0): "VSS", (2, 0): "VSS", (0, 2): "VSS", (2, 2): "VSS"}
+
+
+# slots of the row from the left: R1 at 2 and 5 and R2 at 1, 3, 4 and 6 have
+# their centroid at slot 3.5, with a dummy at each end
+ROW = ("dummy", "r2", "r1", "r2", "r2", "r1", "r2", "dummy")
+
+# links of the good row: side, track, slots and label; R1 runs from E2 through
+# 2 and 5 to E, R2 from E through 1, 3, 4 and 6, whose bottom head drops to VSS
+LINKS = (
+    ("bottom", 0, (2,),   "E2"),
+    ("top",    0, (2, 5), None),
+    ("bottom", 1, (5, 1), "E"),
+    ("top",    1, (1, 3), None),
+    ("bottom", 2, (3, 4), None),
+    ("top",    2, (4, 6), None),
+)
+TO_VSS = 6
 
 
 # ------------------------------------------------------------------------------
@@ -165,6 +193,85 @@ class Case:
             - kdb.Region(inner.enlarged(-PSD_ENC, -PSD_ENC)))
         return inner, outer
 
+    # resistor block
+
+    def resistor(self, width):
+        """rhigh unit cell: body on PolyRes, a GatPoly head at each end with Cont and Metal1."""
+        name = "rhigh" if width == RES_WIDTH else f"rhigh_w{width}"
+        cell = self.layout.cell(name)
+        if cell is not None:
+            return cell
+        cell = self.layout.create_cell(name)
+        self.box(tech.POLYRES, 0, 0, width, RES_LENGTH, cell)
+        for low, high in ((-HEAD, 0), (RES_LENGTH, RES_LENGTH + HEAD)):
+            self.box(tech.GATPOLY, 0, low, width, high, cell)
+            self.box(tech.CONT, CONT_ENC, low + CONT_ENC, width - CONT_ENC, high - CONT_ENC, cell)
+            self.box(tech.METAL1, M1_INSET, low + M1_INSET, width - M1_INSET, high - M1_INSET,
+                     cell)
+        return cell
+
+    def resistors(self, x0=0, y0=0, moves=None, widths=None, links=LINKS, labels=None,
+                  straps=None, to_vss=TO_VSS):
+        """The row of ROW with its body bottoms at y0; `moves` shifts units by slot,
+        `widths` narrows them, `labels` renames a link's label (None drops it) and
+        `straps` lists the dummy heads strapped to the ring (default: all)."""
+        moves = moves or {}
+        widths = widths or {}
+        labels = labels or {}
+        straps = straps if straps is not None else [(slot, side) for slot, role in enumerate(ROW)
+                                                    if role == "dummy"
+                                                    for side in ("bottom", "top")]
+
+        # units and their heads: Metal1 box of each side, by slot
+        heads = {}
+        for slot in range(len(ROW)):
+            dx, dy = moves.get(slot, (0, 0))
+            width = widths.get(slot, RES_WIDTH)
+            x, y = x0 + slot * RES_PITCH + dx, y0 + dy
+            self.top.insert(kdb.CellInstArray(self.resistor(width).cell_index(),
+                                              kdb.Trans(kdb.Vector(x, y))))
+            heads[slot, "bottom"] = (x + width // 2, y - HEAD + M1_INSET, y - M1_INSET)
+            heads[slot, "top"] = (x + width // 2, y + RES_LENGTH + M1_INSET,
+                                  y + RES_LENGTH + HEAD - M1_INSET)
+
+        # Metal1 tie ring, labelled VSS on its left side
+        reach, side_gap, width = RES_RING
+        inner = kdb.Box(x0 - side_gap, y0 - reach,
+                        x0 + (len(ROW) - 1) * RES_PITCH + RES_WIDTH + side_gap,
+                        y0 + RES_LENGTH + reach)
+        outer = inner.enlarged(width, width)
+        self.top.shapes(self.layer(tech.METAL1)).insert(kdb.Region(outer) - kdb.Region(inner))
+        self.label("VSS", tech.METAL1, outer.left + width // 2, outer.center().y)
+
+        # links: a Metal1 stub from each head to its track, a via, a Metal2 line along it
+        for side, track, slots, label in links:
+            y = (y0 - RES_TRACKS[track] if side == "bottom"
+                 else y0 + RES_LENGTH + RES_TRACKS[track])
+            xs = []
+            for slot in slots:
+                x, low, high = heads[slot, side]
+                self.box(tech.METAL1, x - WIRE // 2, min(low, y - PAD // 2), x + WIRE // 2,
+                         max(high, y + PAD // 2))
+                self.square(tech.VIA1, x, y, VIA)
+                self.square(tech.METAL2, x, y, PAD)
+                xs.append(x)
+            self.box(tech.METAL2, min(xs) - WIRE // 2, y - WIRE // 2, max(xs) + WIRE // 2,
+                     y + WIRE // 2)
+            name = labels.get(label, label)
+            if name is not None:
+                self.label(name, tech.METAL2, (min(xs) + max(xs)) // 2, y)
+
+        # dummy heads strapped sideways to the ring, the last R2 head down to it
+        for slot, side in straps:
+            x, low, high = heads[slot, side]
+            if slot < len(ROW) // 2:
+                self.box(tech.METAL1, inner.left - RES_MERGE, low, x, high)
+            else:
+                self.box(tech.METAL1, x, low, inner.right + RES_MERGE, high)
+        if to_vss is not None:
+            x, low, high = heads[to_vss, "bottom"]
+            self.box(tech.METAL1, x - WIRE // 2, inner.bottom - RES_MERGE, x + WIRE // 2, high)
+
     def write(self, folder, name):
         self.layout.write(str(Path(folder) / f"{name}.gds"))
 
@@ -173,11 +280,18 @@ class Case:
 # Cases
 # ------------------------------------------------------------------------------
 
-def tile_case(folder, name, moves=None, nets=None, extra_labels=None):
+# body bottom of the resistor row below a tile, clear of the tile's guard ring
+CORE_BLOCK = (-3000, -25000)
+
+
+def tile_case(folder, name, moves=None, nets=None, extra_labels=None, block=False):
+    """The tile, routed and ringed; `block` adds the good resistor row below it."""
     case = Case()
     case.tile(moves=moves, nets=nets)
     case.route(extra_labels)
     case.ring()
+    if block:
+        case.resistors(*CORE_BLOCK)
     case.write(folder, name)
 
 
@@ -300,6 +414,75 @@ def ring_cases(folder):
     case.write(folder, "no_ring")
 
 
+def resistor_case(folder, name, **options):
+    case = Case()
+    case.resistors(**options)
+    case.write(folder, name)
+
+
+def resistor_cases(folder):
+    resistor_case(folder, "res_good")
+
+    # one R1 unit of two moved by 200 and 202 nm in x, one R2 unit of four by 400
+    # and 404 nm in y: the string's centroid moves by 100 and 101 nm
+    resistor_case(folder, "res_r1_off_100", moves={2: (200, 0)})
+    resistor_case(folder, "res_r1_off_101", moves={2: (202, 0)})
+    resistor_case(folder, "res_r2_off_100", moves={3: (0, 400)})
+    resistor_case(folder, "res_r2_off_101", moves={3: (0, 404)})
+
+    # (120, 160) nm moves R1's centroid by (60, 80), so exactly 100 nm; (122, 162)
+    # by (61, 81), so 101.4 nm
+    resistor_case(folder, "res_r1_off_diagonal_100", moves={2: (120, 160)})
+    resistor_case(folder, "res_r1_off_diagonal_101", moves={2: (122, 162)})
+
+    # R1 unit at slot 5 half as wide (1000 nm)
+    resistor_case(folder, "res_unequal_area", widths={5: 1000})
+
+    # the right dummy's top head left unstrapped, on a net of its own
+    resistor_case(folder, "res_unlabelled", straps=[(0, "bottom"), (0, "top"), (7, "bottom")])
+
+    # R2 broken between slots 3 and 4
+    resistor_case(folder, "res_broken_chain", links=[link for link in LINKS
+                                                     if link[2] != (3, 4)])
+
+    # the right dummy's top head on the R2 link of slots 4 and 6
+    links = [link for link in LINKS if link[2] != (4, 6)] + [("top", 2, (4, 6, 7), None)]
+    resistor_case(folder, "res_branch", links=links,
+                  straps=[(0, "bottom"), (0, "top"), (7, "bottom")])
+
+    # the R1 link between slots 2 and 5 labelled C1
+    resistor_case(folder, "res_r1_on_c1",
+                  links=[link if link[2] != (2, 5) else ("top", 0, (2, 5), "C1")
+                         for link in LINKS])
+
+    # R2 not dropped to VSS
+    resistor_case(folder, "res_no_vss_end", to_vss=None)
+
+    # labels: E2 left out, E2 written on the E link too
+    resistor_case(folder, "res_no_e2", labels={"E2": None})
+    case = Case()
+    case.resistors()
+    case.label("E2", tech.METAL2, 9000, -RES_TRACKS[1])
+    case.write(folder, "res_two_labels")
+
+    # E2 written on the R1 link between slots 2 and 5 as well, so on two nets
+    case = Case()
+    case.resistors()
+    case.label("E2", tech.METAL2, 10500, RES_LENGTH + RES_TRACKS[0])
+    case.write(folder, "res_e2_twice")
+
+    # the top GatPoly head of the R1 unit at slot 5 missing
+    case = Case()
+    case.resistors(widths={5: 1000})
+    shapes = case.layout.cell("rhigh_w1000").shapes(case.layer(tech.GATPOLY))
+    shapes.erase(next(shape for shape in shapes.each() if shape.bbox().bottom > 0))
+    case.write(folder, "res_open_head")
+
+    # the whole core: tile and resistor row, good and with Q1 moved by 2 dbu
+    tile_case(folder, "core_good", block=True)
+    tile_case(folder, "core_q1_off_2dbu", moves={(1, 1): (2, 0)}, block=True)
+
+
 def file_cases(folder):
     folder = Path(folder)
     (folder / "empty.gds").write_bytes(b"")
@@ -313,11 +496,12 @@ def file_cases(folder):
     layout.dbu = DBU
     layout.write(str(folder / "no_cell.gds"))
 
-    # two top cells, each a good tile
+    # two top cells: a good core, and a spare
     case = Case("uvlo_core")
     case.tile()
     case.route()
     case.ring()
+    case.resistors(*CORE_BLOCK)
     other = case.layout.create_cell("spare")
     other.shapes(case.layer(tech.ACTIV)).insert(kdb.Box(0, 0, 1000, 1000))
     case.write(folder, "two_tops")
@@ -330,6 +514,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     centroid_cases(folder)
     ring_cases(folder)
+    resistor_cases(folder)
     file_cases(folder)
 
 

@@ -21,7 +21,8 @@ before it runs.
 the chosen core, and sizes that record again first when a sizing source is
 newer. `make signoff` runs `signoff run signoff/uvlo.toml` and prints its wall
 time.
-`make geometry` runs the centroid and guard-ring proofs on the built layouts.
+`make geometry` runs the centroid, guard-ring and resistor-pair proofs on the
+built layouts.
 `make arrays` measures the array options and `make calibrate` reruns the core
 Monte Carlo behind the committed HBT calibration (both outside CI).
 `.ci/run` installs the system packages it needs, calls `make test`, runs the
@@ -41,7 +42,8 @@ the operating points at every corner and temperature, the settled currents of
 the gain branches, resets and clamp pull-up at the budget point, the
 switching points of the pre-latch and the post-latch input at every MOS
 corner and temperature (the post-latch must switch last), the RSS trip-
-sigma table, the delay budget of every moving node at all 27 corner and
+sigma table, the first-order trip shift of a sheet-resistance gradient
+across R1 and R2, the delay budget of every moving node at all 27 corner and
 temperature points and every line of the budget table, which `radtripsizer
 size` prints.
 
@@ -75,7 +77,7 @@ default `build`).
 | `radtripsizer layout SPEC`         | `build/gds/CELL.gds` from the record                |
 | `radtripsizer predict SPEC`        | `build/cells/CELL.predictions.json`: VINREF, slope, current, core current and HBT sigma against ngspice |
 | `radtripsizer all SPEC`            | All of the above                                    |
-| `python -m radtripsizer.geometry GDS ...` | Centroid and guard-ring proofs of each layout |
+| `python -m radtripsizer.geometry GDS ...` | Centroid, guard-ring and R1/R2 resistor-pair proofs of each layout |
 | `python -m radtripsizer.arrays SPEC` | Instances, area, ramp time and trip sigma of each array option, and the choice |
 | `python -m radtripsizer.mismatch SPEC` | Core Monte Carlo of each array option and the HBT calibration |
 
