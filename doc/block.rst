@@ -356,6 +356,39 @@ one thing at a time (run C1): the method, the maximum steps, gmin and a
 1 Tohm resistor from SA or SB to VSS each moved the stops to other points or
 removed them at the points tried.
 
+3.1 After the core repair
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The common-centroid rows of R1 and R2 (uvlo sizing study, section 2.1) put
+six dummy units into the core netlist instead of four. Every Monte Carlo
+draw after them moves, so the 40 samples are a new set. With KLU two of them
+(samples 11 and 15) stopped in ngspice with a timestep too small at the
+first Q1 unit, at 770 and 235 us of the slow pass (run S9). The sparse
+solver, reltol 1e-5 and gmin 1e-12 each let both samples run to their end,
+with trips within 0.4 mV of each other (run C3). The ramp bench now uses the
+sparse solver. A gmin of 1e-12 puts some 1 pA across every junction, which
+is the size of the leakage terms at 125 C, and reltol 1e-5 costs about 35 %
+of run time. The table gives the figures of run S10 on the repaired core.
+
+=================== ============================== ==========================
+Figure              Result                         Limit
+=================== ============================== ==========================
+trip_rise           2.854 to 2.965 V, 27 points    2.80 to 3.00 V
+hysteresis          140.9 to 169.6 mV, 27 points   100 to 200 mV
+delay_rise          971 to 1410 ns, 27 points      1000 ns
+delay_fall          1200 to 1785 ns, 27 points     1000 ns
+trip_rise_sigma     22.6 mV, 40 samples            25 mV
+quiescent_current   at most 8.76 uA, 81 points     10 uA
+=================== ============================== ==========================
+
+The 40 samples read 2.865 to 2.967 V with a mean of 2.901 V. The new draw
+gives 1.8 mV less sigma than run S5, inside the 11 % spread of a 40-sample
+estimate. The slowest rising step is now ff_bcs_wcs, -40 C with 1410 ns
+(ss_bcs_wcs, -40 C reads 1359 ns), and the slowest falling step is still
+ss_bcs_wcs, 125 C with 1785 ns. The rising steps at ff_wcs_bcs, -40 C
+(971 ns) and ff_bcs_bcs, 27 C (989 ns) meet the limit at the bench's time
+step. Every one of the 148 runs ran to its end.
+
 4 Checks of the benches
 -----------------------
 
@@ -485,7 +518,8 @@ stage ahead of the load), which is left for a later revision.
 ------
 
 Every figure above names one of these runs, all on an 8-core machine with one
-thread a ngspice run. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
+thread a ngspice run. Runs S9, S10 and C3 belong to the netlist with the
+common-centroid core. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
 previous revision and are kept for the figures of section 1, runs N17,
 Q17, M17, S3, R3, N12, Q12, S2 and N6 to the netlists of the speed revision
 before the clamp kick cap, and runs N18, Q18, M18, P3, D2, S4, R4, C1, X3
@@ -494,6 +528,16 @@ and PP1 to the netlist before the post-latch change.
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
+S10 ``signoff run signoff/uvlo.toml --only spec`` on the netlist with the
+    common-centroid core and the ramp bench on the sparse solver, on 8
+    cores, 331 s, SIGNOFF PARTIAL with spec open only on its pending rows.
+S9  ``make signoff`` on the same netlist with the ramp bench still on KLU, on
+    6 pinned cores, 630 s, SIGNOFF FAIL: trip_rise_sigma/schematic had no
+    value because samples 11 and 15 stopped; DRC, LVS and extraction of both
+    cores passed and 8 of 8 faults were caught in 205 s.
+C3  The decks of samples 11 and 15 of run S9 as signoff wrote them, run
+    again with KLU, with the sparse solver, with reltol 1e-5 and with gmin
+    1e-12, one setting at a time, 8 runs at once; not committed.
 S8  ``make signoff`` after the handover check was added to the tool (the
     netlist and the benches did not change), on 6 pinned cores beside a CI
     run, 735 s, SIGNOFF OPEN with the figures of run S7 and 6 of 6 faults
