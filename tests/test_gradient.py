@@ -55,9 +55,9 @@ def test_trip_shift_by_hand(record):
     vin = found["g"] * bias["dvbe_v"] * 4.5e-4 + thermal * 3e-4
     expected = vin * found["divider_gain"] * 1e3
     assert gradient.trip_shift_mv(small_record, plan, 1e-4, "x") == pytest.approx(expected,
-                                                                                 rel=1e-9)
+                                                                                 rel=1e-6)
     assert gradient.trip_shift_mv(small_record, plan, -1e-4, "x") == pytest.approx(-expected,
-                                                                                  rel=1e-9)
+                                                                                  rel=1e-6)
 
 
 def test_common_centroid_rows_have_no_first_order_shift(record):

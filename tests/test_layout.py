@@ -379,7 +379,7 @@ def test_rows_moved_off_the_centroid_fail(monkeypatch, row, swap):
         layout.resistor_plan(sized(r1=14, r2=61))
 
 
-def test_inner_dummy_fails_before_drawing(layouts, monkeypatch, tmp_path):
+def test_inner_dummy_fails_before_drawing(monkeypatch, tmp_path):
     record = record_of(BUILT["tiles_n4_k1"])
     plan = layout.resistor_plan(record)
     inner = copy.deepcopy(plan)

@@ -4,7 +4,7 @@
 import math
 import re
 
-from radtripsizer import layout, netlist, ngspice, tech
+from radtripsizer import equations, layout, netlist, ngspice, sizing, tech
 from radtripsizer.record import validate
 
 # ------------------------------------------------------------------------------
@@ -12,17 +12,11 @@ from radtripsizer.record import validate
 # ------------------------------------------------------------------------------
 
 GRADIENT_PER_UM = 1e-4          # 1 % of sheet resistance per 100 um
-BOLTZMANN_Q     = 8.617333e-5   # V/K
-KELVIN          = 273.15
 AXES            = ("x", "y")
 
 # sweep of the balance run: window and step around the sized VINREF
 SPAN_V = 2e-3
 STEP_V = 1e-5
-
-# body resistance per um of unit length at res_typ, as sizing takes it
-SHEET_OHM     = 1360.0
-WIDTH_LOSS_UM = 0.08
 
 
 class GradientError(Exception):
@@ -77,7 +71,7 @@ def trip_shift_mv(record, plan, gradient=GRADIENT_PER_UM, axis="x"):
     bias, found = record["bias"], record["equations"]
     change = {string: sum(values) / len(values)
               for string, values in changes(record, plan, gradient, axis).items()}
-    thermal = bias["m_27c"] * BOLTZMANN_Q * (bias["temp_c"] + KELVIN)
+    thermal = bias["m_27c"] * equations.K_OVER_Q * equations.kelvin(bias["temp_c"])
     ptat = found["g"] * bias["dvbe_v"]
     vin = ptat * (change["r2"] - change["r1"]) - thermal * change["r1"]
     return vin * found["divider_gain"] * 1e3
@@ -93,7 +87,8 @@ UNIT_LINE = re.compile(r"^(XR[12])_(\d+) (.* l=)(\S+)( b=0)$")
 def _graded_core(record, plan, gradient, axis, name):
     """Core subcircuit text renamed to `name`, each R1 and R2 unit lengthened by its change."""
     unit = record["resistor_unit"]
-    per_um = SHEET_OHM / (unit["w_um"] - WIDTH_LOSS_UM)
+    # body resistance per um of length at res_typ, as the sizing step takes it
+    per_um = sizing.RHIGH_SHEET_OHM / (unit["w_um"] - sizing.RHIGH_WIDTH_LOSS_UM)
     change = changes(record, plan, gradient, axis)
     out = []
     for line in "\n".join(netlist.lines(record)).splitlines():
