@@ -2,11 +2,7 @@ uvlo ramp: trips on slow passes, then the delay steps at the trips
 * ------------------------------------------------------------------------------
 * ramp.sp    Trips, hysteresis and delays of the uvlo block
 * ------------------------------------------------------------------------------
-.options gmin=1e-14 method=gear maxord=2 reltol=1e-4
-
-* ngspice's own sparse solver, not KLU: with KLU two of the 40 Monte Carlo
-* samples at tt stop on a timestep too small at a Q1 unit of the core during
-* the slow pass, and both run to their end with the sparse solver
+.options klu gmin=1e-14 method=gear maxord=2 reltol=1e-4
 
 * coarse pass at 2 V/ms; the control block rewrites the source for the
 * slow pass and for the steps

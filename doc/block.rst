@@ -324,7 +324,8 @@ points run to their end and changes no figure by more than 0.01 nA against
 the sparse-solver run at 1e-4 (runs Q20 and C2). It costs about 35 % more
 time a run, a few seconds there. The ramp bench keeps 1e-4: at about 30 s a
 run the same 35 % would add about 6 minutes to a sign-off run on 2 cores,
-and all its points run.
+and all its points ran on that netlist (section 3.1 gives the repaired
+core).
 
 The solver moves the delays. With the sparse solver the 27 ramp points and
 40 samples give the same trips within 0.09 mV, the same hysteresis within
@@ -361,33 +362,52 @@ removed them at the points tried.
 
 The common-centroid rows of R1 and R2 (uvlo sizing study, section 2.1) put
 six dummy units into the core netlist instead of four. Every Monte Carlo
-draw after them moves, so the 40 samples are a new set. With KLU two of them
-(samples 11 and 15) stopped in ngspice with a timestep too small at the
-first Q1 unit, at 770 and 235 us of the slow pass (run S9). The sparse
-solver, reltol 1e-5 and gmin 1e-12 each let both samples run to their end,
-with trips within 0.4 mV of each other (run C3). The ramp bench now uses the
-sparse solver. A gmin of 1e-12 puts some 1 pA across every junction, which
-is the size of the leakage terms at 125 C, and reltol 1e-5 costs about 35 %
-of run time. The table gives the figures of run S10 on the repaired core.
+draw after them moves, so the 40 samples are a new set. Two of them (samples
+11 and 15) stop in ngspice with a timestep too small at the first Q1 unit,
+at 770 and 235 us of the slow pass (runs S9 and S13). The row
+trip_rise_sigma/schematic then has no figure and is listed on
+``signoff/pending``. The 38 samples that run give a sigma of 22.8 mV.
+
+Every other setting of the ramp bench that was tried lets both samples run
+but stops other runs of the sign-off set. The table lists them.
+
+=========================== ================================================
+Ramp bench setting          Runs that stop
+=========================== ================================================
+KLU, reltol 1e-4 (kept)     samples 11 and 15 (runs S9, S13)
+sparse solver               the ramp case of the bypass_open fault at tt,
+                            27 C, so that fault is no longer caught (runs
+                            S10, S11)
+KLU, reltol 1e-5            7 of 27 corner points and 6 of 40 samples
+                            (run S12)
+KLU, gmin 1e-12             the bypass_open case, not run at every point
+                            (run C4)
+sparse solver, gmin 1e-12   5 of 27 corner points (run C4)
+KLU, vntol 1e-7             3 of 40 samples (run C5)
+KLU, abstol 1e-14           3 of 27 corner points and 3 of 40 samples
+                            (run C5)
+KLU, trapezoidal method     none of samples 11, 15 and the bypass_open
+                            case, not run at every point (run C5)
+=========================== ================================================
+
+The stops are the numerical event of DR-19 on a slow pass, and they move
+with any change of the solver's path. The bench keeps KLU at reltol 1e-4,
+which runs all 27 corner points and the ramp cases of both netlist faults.
+With the sparse solver all 40 samples run and read 2.865 to 2.967 V, with a
+mean of 2.901 V and a sigma of 22.6 mV against the 25 mV limit (run S10).
+
+The table gives the figures of run S13 on the repaired core.
 
 =================== ============================== ==========================
 Figure              Result                         Limit
 =================== ============================== ==========================
 trip_rise           2.854 to 2.965 V, 27 points    2.80 to 3.00 V
-hysteresis          140.9 to 169.6 mV, 27 points   100 to 200 mV
-delay_rise          971 to 1410 ns, 27 points      1000 ns
+hysteresis          141.0 to 169.5 mV, 27 points   100 to 200 mV
+delay_rise          967 to 1411 ns, 27 points      1000 ns
 delay_fall          1200 to 1785 ns, 27 points     1000 ns
-trip_rise_sigma     22.6 mV, 40 samples            25 mV
+trip_rise_sigma     22.8 mV, 38 of 40 samples      25 mV
 quiescent_current   at most 8.76 uA, 81 points     10 uA
 =================== ============================== ==========================
-
-The 40 samples read 2.865 to 2.967 V with a mean of 2.901 V. The new draw
-gives 1.8 mV less sigma than run S5, inside the 11 % spread of a 40-sample
-estimate. The slowest rising step is now ff_bcs_wcs, -40 C with 1410 ns
-(ss_bcs_wcs, -40 C reads 1359 ns), and the slowest falling step is still
-ss_bcs_wcs, 125 C with 1785 ns. The rising steps at ff_wcs_bcs, -40 C
-(971 ns) and ff_bcs_bcs, 27 C (989 ns) meet the limit at the bench's time
-step. Every one of the 148 runs ran to its end.
 
 4 Checks of the benches
 -----------------------
@@ -518,8 +538,8 @@ stage ahead of the load), which is left for a later revision.
 ------
 
 Every figure above names one of these runs, all on an 8-core machine with one
-thread a ngspice run. Runs S9, S10 and C3 belong to the netlist with the
-common-centroid core. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
+thread a ngspice run. Runs S9 to S13 and C3 to C5 belong to the netlist
+with the common-centroid core. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
 previous revision and are kept for the figures of section 1, runs N17,
 Q17, M17, S3, R3, N12, Q12, S2 and N6 to the netlists of the speed revision
 before the clamp kick cap, and runs N18, Q18, M18, P3, D2, S4, R4, C1, X3
@@ -528,13 +548,31 @@ and PP1 to the netlist before the post-latch change.
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
-S10 ``signoff run signoff/uvlo.toml --only spec`` on the netlist with the
-    common-centroid core and the ramp bench on the sparse solver, on 8
-    cores, 331 s, SIGNOFF PARTIAL with spec open only on its pending rows.
-S9  ``make signoff`` on the same netlist with the ramp bench still on KLU, on
-    6 pinned cores, 630 s, SIGNOFF FAIL: trip_rise_sigma/schematic had no
-    value because samples 11 and 15 stopped; DRC, LVS and extraction of both
-    cores passed and 8 of 8 faults were caught in 205 s.
+S13 ``signoff run signoff/uvlo.toml --only spec`` on the netlist with the
+    common-centroid core and the ramp bench as committed (KLU, reltol 1e-4),
+    on 8 cores, 703 s (other runs shared the cores for its first half): the
+    corner figures of run S5 again and 38 of the 40 samples.
+C5  The decks of samples 11 and 15 and of the bypass_open case of runs S9
+    and C4 with vntol 1e-7, abstol 1e-14 or the trapezoidal method, nine
+    runs at once, and ``signoff run --only spec`` on copies of the project
+    with vntol 1e-7 (4 cores shared with other runs, 855 s) and with abstol
+    1e-14 (8 cores, 410 s); not committed.
+C4  ``signoff run --only spec`` on a copy with the sparse solver and gmin
+    1e-12 (849 s on 4 cores shared with other runs), and the bypass_open and r2_plus_20pct cases
+    at tt, 27 C with KLU and gmin 1e-12 and with the sparse solver and gmin
+    1e-12; not committed.
+S12 ``make signoff`` with the ramp bench on KLU at reltol 1e-5, on 8 cores,
+    965 s, SIGNOFF FAIL on the stopped runs; 8 of 8 faults caught.
+S11 ``make signoff`` with the ramp bench on the sparse solver, on 6 pinned
+    cores, 767 s, SIGNOFF FAIL: the bypass_open case stopped in ngspice at
+    2.31 ms; the spec figures of run S10 and 7 of 8 faults caught.
+S10 ``signoff run signoff/uvlo.toml --only spec`` with the ramp bench on the
+    sparse solver, on 8 cores, 331 s: every one of the 148 runs ran.
+S9  ``make signoff`` on the netlist with the common-centroid core and the
+    ramp bench on KLU at reltol 1e-4, on 6 pinned cores, 630 s, SIGNOFF
+    FAIL: trip_rise_sigma/schematic had no value because samples 11 and 15
+    stopped; DRC, LVS and extraction of both cores passed and 8 of 8 faults
+    were caught in 205 s.
 C3  The decks of samples 11 and 15 of run S9 as signoff wrote them, run
     again with KLU, with the sparse solver, with reltol 1e-5 and with gmin
     1e-12, one setting at a time, 8 runs at once; not committed.

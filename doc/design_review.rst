@@ -324,9 +324,12 @@ bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
        place of KLU runs it too but stops at ss_wcs_wcs, -40 C, 3.63 V
        instead (run C2). No floating node or single device was found. The
        quiescent bench now runs at reltol 1e-5, and all 81 points run with
-       the same figures (runs Q20 and S7). Closed on the schematic for the
-       sign-off set of points. The cause stays unknown, so a changed netlist
-       can stop again.
+       the same figures (runs Q20 and S7). The cause stays unknown, and a
+       changed netlist stops again: the common-centroid core moves the Monte
+       Carlo draws, and 2 of the 40 samples stop on the slow pass of the
+       ramp bench (runs S9 and S13). Seven other settings of the ramp deck
+       each stop other runs of the sign-off set (The uvlo block netlist, section
+       3.1). Open (``uvlo:spec:trip_rise_sigma/schematic``).
 
 5 Speed revision review
 =======================
@@ -402,8 +405,10 @@ SR-10 in the convergence runs of the clamp kick cap revision (run C1).
      - Five ramp points stopped on the netlist before the post-latch change,
        on the slow passes, not at a PGOOD edge of a step (run N18). On the
        netlist of this revision every ramp point runs (run S5), and every
-       quiescent point with the bench at reltol 1e-5 (run Q20). Closed with
-       DR-19 on the schematic.
+       quiescent point with the bench at reltol 1e-5 (run Q20). Every ramp
+       point also runs on the common-centroid core (run S13), where two
+       Monte Carlo samples stop (DR-19). Closed for the 27 ramp points on
+       the schematic.
    * - SR-6 (medium)
      - At ss_wcs_bcs and ss_bcs_bcs, 125 C the rail rise gives three PGOOD
        crossings within 10 ns, with HB pushed 0.47 V above VDD when HBN
