@@ -351,6 +351,13 @@ def test_rows_of_the_chosen_core():
     assert {len(row) for row in plan} == {27}
 
 
+@pytest.mark.parametrize("r1, r2, placeable", [
+    (14, 61, True), (61, 14, True), (8, 38, True), (15, 65, False), (1, 1, False),
+])
+def test_strings_placeable(r1, r2, placeable):
+    assert layout.strings_placeable(r1, r2) is placeable
+
+
 @pytest.mark.parametrize("r1, r2", [(15, 65), (1, 7), (3, 3)])
 def test_two_odd_strings_fail(r1, r2):
     with pytest.raises(layout.LayoutError, match="both odd"):

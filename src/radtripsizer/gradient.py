@@ -115,8 +115,6 @@ def simulated_shift_mv(record, plan, runs_dir, gradient=GRADIENT_PER_UM, axis="x
              + [""] + _graded_core(record, plan, gradient, axis, "core_graded"))
     deck = ngspice.render(ngspice.template("core_gradient"), {
         "CORES":     "\n".join(cores),
-        "FLAT":      "core_flat",
-        "GRADED":    "core_graded",
         "VIN_START": ngspice.number(round(vinref - SPAN_V, 4)),
         "VIN_STOP":  ngspice.number(round(vinref + SPAN_V, 4)),
         "VIN_STEP":  ngspice.number(STEP_V),

@@ -286,14 +286,22 @@ def _share(count, rows):
     return shares
 
 
+def strings_placeable(r1, r2):
+    """Whether R1 and R2 of these counts can share one centroid in the rows.
+
+    A unit left without a partner under the half turn must sit at the centre,
+    so at most one string may have an odd count.
+    """
+    return not (r1 % 2 and r2 % 2)
+
+
 def _row_slots(r1, r2, rows):
     """Slots a row for `rows` rows that a half turn maps onto themselves, or None.
 
-    A unit left without a partner must sit at the centre, so at most one string
-    may be odd, and only when both the row count and the row length are odd.
-    Fill units come in pairs at the row ends.
+    An odd string needs a centre slot, so both the row count and the row length
+    must then be odd. Fill units come in pairs at the row ends.
     """
-    if (r1 % 2 and r2 % 2) or (rows % 2 == 0 and (r1 + r2) % 2):
+    if not strings_placeable(r1, r2) or (rows % 2 == 0 and (r1 + r2) % 2):
         return None
     slots = -(-(r1 + r2) // rows)
     while (rows * slots - r1 - r2) % 2:

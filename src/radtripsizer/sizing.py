@@ -115,9 +115,7 @@ def choose_strings(target, r1_ohm, w_um, ptat_span_v, gain):
         if n1 + n2 > UNITS_MAX or not UNIT_LENGTH_MIN_UM <= length <= UNIT_LENGTH_MAX_UM:
             continue
 
-        # R1 and R2 are placed point-symmetrically, and two odd strings
-        # would both need the centre slot
-        if n1 % 2 and n2 % 2:
+        if not layout.strings_placeable(n1, n2):
             continue
         cost = tilt_vdd_mv(n2 / n1, target, ptat_span_v, gain)
         candidates.append((cost > QUANTISATION_LIMIT_MV, n1 + n2, cost, n1, n2))

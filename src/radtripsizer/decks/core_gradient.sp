@@ -16,8 +16,8 @@ Vf1  col f1 0
 Vf2  col f2 0
 Vg1  col g1 0
 Vg2  col g2 0
-XFLAT   vin f1 f2 0 @FLAT@
-XGRADED vin g1 g2 0 @GRADED@
+XFLAT   vin f1 f2 0 core_flat
+XGRADED vin g1 g2 0 core_graded
 
 .control
 set num_threads=1
