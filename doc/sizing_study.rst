@@ -168,7 +168,7 @@ dummies, where the string counts do not fill the rows, are placed in pairs at
 the row ends. A unit without a partner must sit at the centre, so at most one
 string may have an odd count. The layout generator refuses two odd strings,
 and the string choice of the sizing step passes over them. The table below
-gives the rows of the three cores.
+gives the rows of the three cores (records of run M3).
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,8 @@ gives the rows of the three cores.
 
 The earlier generator spread R1 evenly through two rows of 38 and 37 units of
 ``uvlo_core``, which left the R2 centroid 0.119 um from the R1 centroid in x
-and 0.129 um in y (``tests/cases/gradient/uvlo_core_interleaved.txt``). The
+and 0.129 um in y (``tests/cases/gradient/uvlo_core_interleaved.txt``, run
+G1). The
 resistor-pair proof of the geometry module traces both strings on the drawn
 GDS and holds their centroids within 0.1 um. The earlier rows would fail it.
 
@@ -208,7 +209,7 @@ the bias current, so to first order
     dVTRIP = A (G DVBE (e2 - e1) - m kT/q e1)
 
 with A = 2.833, G DVBE = 8.714 x 55.03 mV = 479.5 mV and m kT/q = 1.0231 x
-25.87 mV = 26.46 mV from the record. For g = 1 % per 100 um along x the
+25.87 mV = 26.46 mV from the record of run M3. For g = 1 % per 100 um along x the
 earlier rows give e1 = 9.71e-6 and e2 = -2.23e-6, so dVTRIP = 2.833 x
 (479.5 mV x -11.94e-6 - 26.46 mV x 9.71e-6) = -16.96 uV. Along y they give
 e1 = -10.46e-6, e2 = 2.40e-6 and +18.25 uV. The common-centroid rows give
