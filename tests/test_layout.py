@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import copy
 import json
+import subprocess
 from collections import Counter
 from fractions import Fraction
 from pathlib import Path
@@ -638,10 +639,57 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
 
 def test_pcell_that_klayout_cannot_draw_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(tech, "NPN_PCELL", "npn13G2X")
-    with pytest.raises(layout.LayoutError, match="could not draw"):
+    with pytest.raises(layout.LayoutError, match="could not draw") as error:
         layout.build(sized(), tmp_path / "out.gds", tmp_path / "run")
     assert "npn13G2X" in (tmp_path / "run" / "pcells.log").read_text()
+    assert "npn13G2X" in str(error.value)
     assert not (tmp_path / "out.gds").exists()
+
+
+# ------------------------------------------------------------------------------
+# Temporary folder of each klayout run
+# ------------------------------------------------------------------------------
+
+def test_klayout_runs_with_a_temporary_folder_of_their_own(tmp_path, monkeypatch):
+    seen = []
+    real_run = subprocess.run
+
+    def spy(command, **options):
+        if command[0] == "klayout":
+            seen.append((Path(options["cwd"]).resolve(), dict(options["env"])))
+        return real_run(command, **options)
+
+    monkeypatch.setattr(layout.subprocess, "run", spy)
+    for name in ("first", "second"):
+        layout.build(sized(), tmp_path / f"{name}.gds", tmp_path / name)
+
+    assert len(seen) == 2
+    for folder, env in seen:
+        for variable in ("TMPDIR", "TEMP", "TMP"):
+            temporary = Path(env[variable])
+            assert temporary.is_relative_to(folder)
+            assert temporary.is_dir()
+    assert seen[0][1]["TMPDIR"] != seen[1][1]["TMPDIR"]
+
+
+def test_klayout_environment_ignores_the_callers_temporary_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("TMPDIR", "/tmp")
+    env = layout.klayout_environment(tmp_path / "run")
+    assert Path(env["TMPDIR"]).is_relative_to((tmp_path / "run").resolve())
+
+
+def test_klayout_failure_quotes_the_log_tail(tmp_path, monkeypatch):
+    lines = [f"line {index}" for index in range(12)]
+
+    def failing(command, **options):
+        return subprocess.CompletedProcess(command, 1, "\n".join(lines), "")
+
+    monkeypatch.setattr(layout.subprocess, "run", failing)
+    with pytest.raises(layout.LayoutError) as error:
+        layout.draw_pcells(sized(), tmp_path / "run")
+    message = str(error.value)
+    assert "line 11" in message and f"line {12 - layout.LOG_TAIL}" in message
+    assert f"line {11 - layout.LOG_TAIL}" not in message
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):

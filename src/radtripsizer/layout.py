@@ -16,6 +16,7 @@ from radtripsizer.record import q2_devices, validate
 NPN_CELL  = "npn13G2"
 RES_CELL  = "rhigh"
 PCELLS    = Path(__file__).parent / "klayout" / "pcells.py"
+LOG_TAIL  = 5
 TIMESTAMP = datetime.datetime(2000, 1, 1)        # fixed, so equal records give equal files
 
 # side columns of the resistor block, from the units outward: series links
@@ -415,18 +416,33 @@ def draw_pcells(record, work_dir, nxs=(1,)):
     job_path = work_dir / "pcells.json"
     job_path.write_text(json.dumps(job, indent=2) + "\n")
 
-    env = kit.environment()
-    env["KLAYOUT_PATH"] = str(kit.klayout_path())
     command = ["klayout", "-zz", "-r", str(PCELLS), "-rd", f"job={job_path.resolve()}"]
     try:
-        run = subprocess.run(command, cwd=work_dir, env=env, capture_output=True, text=True)
+        run = subprocess.run(command, cwd=work_dir, env=klayout_environment(work_dir),
+                             capture_output=True, text=True)
     except FileNotFoundError:
         raise LayoutError("klayout is not on PATH") from None
-    (work_dir / "pcells.log").write_text(run.stdout + run.stderr)
+    log = run.stdout + run.stderr
+    (work_dir / "pcells.log").write_text(log)
     if run.returncode != 0 or not output.exists():
+        tail = " | ".join(line.strip() for line in log.strip().splitlines()[-LOG_TAIL:])
         raise LayoutError(f"klayout could not draw the PCells (exit {run.returncode}); "
-                          f"see {work_dir / 'pcells.log'}")
+                          f"see {work_dir / 'pcells.log'}: {tail or 'no output'}")
     return output
+
+
+def klayout_environment(work_dir):
+    """Environment of one klayout run, with a temporary folder inside its run folder."""
+    # The kit's PCell library writes each preprocessed module to a fixed name in
+    # the temporary folder and deletes it after import, so runs that share one
+    # folder can delete each other's file.
+    temporary = Path(work_dir).resolve() / "tmp"
+    temporary.mkdir(parents=True, exist_ok=True)
+    env = kit.environment()
+    env["KLAYOUT_PATH"] = str(kit.klayout_path())
+    for name in ("TMPDIR", "TEMP", "TMP"):
+        env[name] = str(temporary)
+    return env
 
 
 def _box(polygon):
