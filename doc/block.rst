@@ -49,9 +49,11 @@ The clamp must stay active until the core current has outgrown the
 displacement current of a 20 us power-up, because during the ramp that current
 reaches the Q1 side first and would release PGOOD early. With the tap at 0.27
 of VDD it releases between 2.1 and 2.5 V at -40 C and between 1.7 and 2.3 V at
-27 C (DC sweeps of the detector alone, run D1). At 125 C and the fast MOS
-corner it releases near 1.4 V, where the core current is already up. In the
-previous revision, at ff and -40 C the stronger load followed that
+27 C (DC sweeps of the detector alone, run D1). At 125 C the detector alone
+lets go between 1.1 and 1.2 V at tt, and at the fast MOS corner it never
+asserts on a slow ramp, because MD1 out-pulls MD2 at every VDD (run D3);
+there only the kick cap CD of section 1.2 can assert it, in a fast power-up.
+In the previous revision, at ff and -40 C the stronger load followed that
 displacement current, and the block released PGOOD at about 2.19 V during the
 power-up and took it back at 2.47 V (run F2). On the netlist of the hold
 bypass the clamp asserted only near 1.02 V of a 20 us power-up at the slow
@@ -60,7 +62,9 @@ supply (SR-3). The clamp kick cap CD of section 1.2 removed that. In the
 power-up of the quiescent bench to 3.63 V in 20 us, CLR is above VDD/2 from
 0.87 V at the three slow points at -40 C and from 0.81 V at tt, -40 C, lets
 go at 2.58 to 2.65 V and at 2.45 V, and PGOOD stays below VDD/2 from 1.0 to
-2.6 V (run P3, section 6).
+2.6 V (run P3, section 6). PGOOD is held low on power-ups from 0 V that take
+20 us or longer, and a faster power-up can pulse PGOOD high below the falling
+trip (SR-3 of the uvlo design review cases).
 
 The new load raises the latch-load line of the trip sigma from 5.12 to 5.96 mV
 and the RSS total from 16.11 to 16.41 mV (budget 18 mV), the predicted delay
@@ -167,8 +171,11 @@ Swing limiter MEQ         A 0.3/40 PMOS between D1 and D2 with its gate at VSS. 
                           125 C.
 Hold bypass MHS           A 1/0.5 PMOS from VCAS to VCASG with its gate at CLRB. While
                           the clamp is active the held gates follow VCAS, so they
-                          are up when the clamp lets go and fall with a dip. This
-                          removed the power-up release at 125 C of SR-3 (runs N12 and N17).
+                          are up when the clamp lets go in a 20 us power-up and
+                          fall with a dip. This removed the power-up release at
+                          125 C of SR-3 (runs N12 and N17). A return from a dip
+                          within a few microseconds at 125 C still outruns them
+                          (SR-2).
 Clamp kick cap CD         The smallest kit cmim (7 x 7 um, about 75 fF) from VDD to
                           the detector output DET. At 0.9 V, ss and -40 C the 0.3/50
                           pull-up MD2 carries 3.4 nA and DET holds 17.8 fF (run D2,
@@ -538,7 +545,7 @@ stage ahead of the load), which is left for a later revision.
 ------
 
 Every figure above names one of these runs, all on an 8-core machine with one
-thread a ngspice run. Runs S9 to S13 and C3 to C5 belong to the netlist
+thread a ngspice run. Runs S9 to S13, C3 to C5 and D3 belong to the netlist
 with the common-centroid core. Runs F2, Q2, S1, R1, R2, P1, D1 and P2 belong to the
 previous revision and are kept for the figures of section 1, runs N17,
 Q17, M17, S3, R3, N12, Q12, S2 and N6 to the netlists of the speed revision
@@ -548,6 +555,11 @@ and PP1 to the netlist before the post-latch change.
 === ==========================================================================
 Run Command and conditions
 === ==========================================================================
+D3  Scratch DC sweeps of the clamp detector and its buffer alone (the
+    devices of ``tests/cases/clamp/det_alone.sp``, the tap held at 0.27 of
+    VDD by a controlled source) from 0.2 to 3.6 V in 0.1 V steps at tt and
+    ff_wcs_wcs, 125 C, through ``radtripsizer.blockbench`` on the netlist
+    with the common-centroid core; deck not committed.
 S13 ``signoff run signoff/uvlo.toml --only spec`` on the netlist with the
     common-centroid core and the ramp bench as committed (KLU, reltol 1e-4),
     on 8 cores, 703 s (other runs shared the cores for its first half): the

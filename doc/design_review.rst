@@ -52,7 +52,8 @@ finding of the same number.
        while VDD is below the point where the core can set them. A latch in
        the wrong state recovers anywhere below the falling trip.
      - Dip case of the power bench at ss and -40 C and at ff and 125 C, with
-       PGOOD low after the dip. Not built yet (``uvlo:spec:trip_rise``).
+       PGOOD low after the dip. Not built yet; the case fails on the block
+       netlist at 125 C (SR-2, ``uvlo:spec:false_release/schematic``).
    * - DR-14 (medium)
      - A 20 us power-up crosses 1.0 to 2.5 V in 12 us, too fast for a node
        carrying about 1 nA to reach a wrong static state. A block that
@@ -63,7 +64,7 @@ finding of the same number.
      - Power bench with a slow rise from 0 to 2.5 V and a slow fall from 2.5
        to 1.0 V on the extracted block, false_release equal to zero, and the
        fast power-up kept as the ramp bench's first segment. Not built yet
-       (``uvlo:spec:trip_rise``).
+       (``uvlo:spec:false_release``).
    * - DR-15 (medium)
      - Delay steps that start 50 mV before a trip reach balance at VIN after
        0.69 of the divider time constant. A brown-out from 3.3 V needs about
@@ -123,7 +124,7 @@ section 6.
        so that ``uvlo:spec:trip_rise/schematic`` and
        ``uvlo:spec:trip_rise_sigma/schematic`` pass (run S5). Closed on the
        schematic for the 20 us power-up. The slow power-ups belong to the
-       power bench of DR-13 and DR-14 (``uvlo:spec:trip_rise``).
+       power bench of DR-13 and DR-14 (``uvlo:spec:false_release``).
    * - DR-2 (high)
      - A matched load that swings 0.6 V on about 18 nA needs several us.
      - Large matched devices sit on diode nodes, the tool budgets C dV/dI of
@@ -254,7 +255,7 @@ points. Its four findings are listed below with their state on the netlist
 of this revision. The same review's mutation draw left the clamp detector
 MD1 widened from 10 to 11 um undetected; the case it names, the VDD at which
 the clamp releases at every corner beside a prediction, belongs to the power
-bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:trip_rise``).
+bench of DR-13 and DR-14, which is not built yet (``uvlo:spec:false_release``).
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +370,10 @@ SR-10 in the convergence runs of the clamp kick cap revision (run C1).
      - Assert the clamp at once on a falling VDD and hold its release until
        VCASG has come within about 100 mV of VCAS.
      - The hold bypass MHS now takes VCASG down with VCAS while the clamp is
-       active. The dip case belongs to the power bench of DR-13, which is not
-       built, and was not run again (``uvlo:spec:trip_rise``). Open.
+       active. Fails on this netlist: after dips to 1.0 or 1.5 V that return
+       into the band within a few microseconds, PGOOD goes high below the
+       rising trip at 125 C, because the clamp lets go before the held gates
+       are up (``uvlo:spec:false_release/schematic``). Open.
    * - SR-3 (high)
      - During a 20 us power-up PGOOD is above VDD/2 between 1.0 V and the
        falling trip: from 0.93 to 1.02 V at the slow MOS corner, where the
@@ -386,9 +389,10 @@ SR-10 in the convergence runs of the clamp kick cap revision (run C1).
        of the detector alone is high. The clamp kick cap CD (smallest cmim,
        VDD to DET) carries DET up. CLR is now above VDD/2 from 0.87 V at
        those points and PGOOD below VDD/2 from 1.0 to 2.6 V (run P3), and
-       the three points run and trip once each way (run S5). Closed on the
-       schematic for the 20 us power-up. The slowest and fastest power-ups
-       belong to the crossings study (``radtripsizer:study:crossings``).
+       the three points run and trip once each way (run S5). PGOOD stays low
+       on the 20 us power-up, but power-ups faster than 20 us still release
+       PGOOD for a moment below the falling trip
+       (``uvlo:spec:false_release/schematic``). Open.
    * - SR-4 (medium)
      - The rail rise step from 2.5 V reads 1066 ns at ss_bcs_wcs, 27 C,
        because the held gates leave VBC at +0.1 V through the decision.

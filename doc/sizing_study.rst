@@ -487,9 +487,9 @@ it into the sizing record. The table below gives the lines of ``uvlo_core``
 Two lines are missed. The VCE of Q1 reads 1.015 V at 3.63 V because VCAS is a
 divider tap and rises with VDD, while RB is set so that every VBC stays at or
 below 0 at 2.60 V on the slow cold corner. It lies 0.59 V inside the 1.6 V
-breakdown. The off devices hold their base on their emitter, so they are
-rated by the collector-base breakdown and their VCE of up to 1.76 V is not
-held to this line. The delay line is missed by the divider time constant.
+breakdown. The VCE of the off devices QL, up to 1.76 V at 3.63 V, lies
+above the specification's 1.6 V and is open as SR-7 of the uvlo design
+review cases. The delay line is missed by the divider time constant.
 The 49 Q1 units and 49 Q2 devices of Nx = 8 put about 441 unit base
 capacitances on VIN, so the tap's time constant is about 0.9 us, and the
 falling rail step from 3.63 V alone takes 2.7 us. The latch load takes a

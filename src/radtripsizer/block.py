@@ -43,7 +43,9 @@ ROWS = [
     ("MK5",  "pmos", 0.3, 0.45, "GA CLRB VDD VDD"),
 
     # hold bypass: while the clamp is active the held cascode gates follow
-    # VCAS, so they are up when the clamp lets go and drop with a dip
+    # VCAS, so they are up when the clamp lets go in a 20 us power-up and drop
+    # with a dip; a return from a dip within a few us at 125 C outruns them
+    # (SR-2 of the uvlo design review cases)
     ("MHS",  "pmos", 1.0, 0.5,  "VCAS CLRB VCASG VDD"),
 ]
 
